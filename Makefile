@@ -1,0 +1,61 @@
+# ==============================================================================
+# Makefile    Weilo netlists, logic, tests and sign-off
+# ==============================================================================
+SHELL     := /bin/bash
+PYTHON    ?= python3
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SIGNOFF   := signoff/weilo.toml
+export PYTHONPATH := $(CURDIR)/python
+
+CELLS     := sample_switch cdac_array cdac_driver preamp strongarm_latch bias_mirror
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists logic logic-sim dc8 test check clean
+
+all: netlists logic
+
+# ------------------------------------------------------------------------------
+# Leaf cells from xschem
+# ------------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+# xschem exits without a netlist when HOME has no .xschem folder
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# SAR logic: Yosys to sky130_fd_sc_hd, then transistor-level SPICE
+# ------------------------------------------------------------------------------
+logic: build/netlist/sar_logic.spice
+
+build/synth/sar_logic.v: rtl/sar_logic.sv flow/synth.tcl
+	@mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -c flow/synth.tcl -l build/synth/yosys.log
+
+build/netlist/sar_logic.spice: build/synth/sar_logic.v python/weilo/gates.py
+	@mkdir -p build/netlist
+	$(PYTHON) -m weilo.gates build/synth/sar_logic.v $@
+
+logic-sim:
+	@mkdir -p build/logic_sim
+	iverilog -g2012 -o build/logic_sim/tb rtl/sar_logic.sv tests/tb_sar_logic.sv
+	vvp -n build/logic_sim/tb
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+dc8: all
+	signoff sim $(SIGNOFF) dc8 --corner tt_1v80_27c
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	signoff run $(SIGNOFF)
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+
+clean:
+	rm -rf build

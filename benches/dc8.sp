@@ -1,0 +1,89 @@
+* ==============================================================================
+* dc8.sp    Eight DC inputs converted by the whole macro
+* ==============================================================================
+.include $ROOT/netlist/cdac.spice
+.include $ROOT/netlist/comparator.spice
+.include $ROOT/build/netlist/sar_logic.spice
+.include $ROOT/netlist/weilo_adc.spice
+
+* ------------------------------------------------------------------------------
+* Timing and inputs
+* ------------------------------------------------------------------------------
+.param tclk  = {1/2.4e6}
+.param e0    = {2.5*tclk}
+.param tedge = 5n
+.param lsb   = {2*vref/1024}
+.param vcm   = 1.10
+* the first conversion is discarded; it holds code 960 so that the next one
+* sees the full 896 LSB step
+.param vd0 = {(960-511.5)*lsb}
+.param vd1 = {(64-511.5)*lsb}
+.param vd2 = {(200-511.5)*lsb}
+.param vd3 = {(341-511.5)*lsb}
+.param vd4 = {(490-511.5)*lsb}
+.param vd5 = {(533-511.5)*lsb}
+.param vd6 = {(682-511.5)*lsb}
+.param vd7 = {(823-511.5)*lsb}
+.param vd8 = {(960-511.5)*lsb}
+.param ts1 = {e0+11*tclk}
+.param ts2 = {e0+23*tclk}
+.param ts3 = {e0+35*tclk}
+.param ts4 = {e0+47*tclk}
+.param ts5 = {e0+59*tclk}
+.param ts6 = {e0+71*tclk}
+.param ts7 = {e0+83*tclk}
+.param ts8 = {e0+95*tclk}
+.param tstop = {e0+108*tclk+100n}
+
+* ------------------------------------------------------------------------------
+* Sources through their impedances
+* ------------------------------------------------------------------------------
+vdd   vdd  0  {vdd}
+vrefs vrs  0  {vref}
+rref  vrs  vref  50
+vclk  cks  0  pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+rclk  cks  clk   50
+vrst  rss  0  pwl(0 0 1u 0 {1u+1n} {vdd})
+rrst  rss  rst_n 50
+
+vsp   sgp  0  pwl(0 {vcm+vd0/2} {ts1} {vcm+vd0/2} {ts1+tedge} {vcm+vd1/2}
++ {ts2} {vcm+vd1/2} {ts2+tedge} {vcm+vd2/2} {ts3} {vcm+vd2/2} {ts3+tedge} {vcm+vd3/2}
++ {ts4} {vcm+vd3/2} {ts4+tedge} {vcm+vd4/2} {ts5} {vcm+vd4/2} {ts5+tedge} {vcm+vd5/2}
++ {ts6} {vcm+vd5/2} {ts6+tedge} {vcm+vd6/2} {ts7} {vcm+vd6/2} {ts7+tedge} {vcm+vd7/2}
++ {ts8} {vcm+vd7/2} {ts8+tedge} {vcm+vd8/2})
+vsn   sgn  0  pwl(0 {vcm-vd0/2} {ts1} {vcm-vd0/2} {ts1+tedge} {vcm-vd1/2}
++ {ts2} {vcm-vd1/2} {ts2+tedge} {vcm-vd2/2} {ts3} {vcm-vd2/2} {ts3+tedge} {vcm-vd3/2}
++ {ts4} {vcm-vd3/2} {ts4+tedge} {vcm-vd4/2} {ts5} {vcm-vd4/2} {ts5+tedge} {vcm-vd5/2}
++ {ts6} {vcm-vd5/2} {ts6+tedge} {vcm-vd6/2} {ts7} {vcm-vd6/2} {ts7+tedge} {vcm-vd7/2}
++ {ts8} {vcm-vd7/2} {ts8+tedge} {vcm-vd8/2})
+rsp   sgp  vinp 1k
+rsn   sgn  vinn 1k
+
+* ------------------------------------------------------------------------------
+* Macro, mid-scale trim codes, 10 fF on each output
+* ------------------------------------------------------------------------------
+xadc vinp vinn vref clk rst_n vdd 0 0 vdd 0 0
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd 0  weilo_adc
+cd9 d9 0 10f
+cd8 d8 0 10f
+cd7 d7 0 10f
+cd6 d6 0 10f
+cd5 d5 0 10f
+cd4 d4 0 10f
+cd3 d3 0 10f
+cd2 d2 0 10f
+cd1 d1 0 10f
+cd0 d0 0 10f
+cva valid 0 10f
+
+.save v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.save v(xadc.top_p) v(xadc.top_n)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n {tstop}
+wrdata dc8.txt v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.endc
+.end
