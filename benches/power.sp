@@ -52,11 +52,13 @@ cva valid 0 10f
 
 .save v(vdd) i(vdd) v(vrs) i(vrefs) v(cks) i(vclk) v(valid)
 
+.tran 1n {tto+10n}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n {tto+10n}
+run
 wrdata power.txt v(vdd) i(vdd) v(vrs) i(vrefs) v(cks) i(vclk)
 .endc
 .end

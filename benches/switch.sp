@@ -1,0 +1,44 @@
+* ==============================================================================
+* switch.sp    Sample switch on-resistance and hold droop
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* On-resistance: 10 uA through a closed switch, input swept 0.5 to 1.7 V
+* ------------------------------------------------------------------------------
+vron    ron_src  0  dc 1.0
+rron    ron_src  ron_in  1k
+vsamp1  samp_on  0  {vdd}
+rsamp1  samp_on  samp_ron  500
+xron    ron_in  ron_out  samp_ron  vdd 0  sample_switch
+vsense  ron_out  ron_load  0
+iload   ron_load  0  10u
+
+* ------------------------------------------------------------------------------
+* Hold: sample 1.10 V, open, then raise the input to 1.70 V
+* ------------------------------------------------------------------------------
+* The held plate carries the 512 Cu of one array.
+vhold   hold_src  0  pwl(0 1.10 1.05u 1.10 1.15u 1.70)
+rhold   hold_src  hold_in  1k
+vsamp2  samp_src  0  pwl(0 {vdd} 1u {vdd} 1.001u 0)
+rsamp2  samp_src  samp_hold  500
+xhold   hold_in  top_hold  samp_hold  vdd 0  sample_switch
+xplate  top_hold  0  sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=512 m=512
+
+* reference level for the LSB, loaded so that it has a DC path
+vrefs   vrs  0  {vref}
+rrefs   vrs  0  100k
+
+vdd     vdd  0  {vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+dc vron 0.51 1.71 0.01
+wrdata switch_ron.txt v(ron_in) v(ron_out) i(vsense)
+
+tran 0.5n 5.3u
+wrdata switch_hold.txt v(samp_hold) v(top_hold) v(vrs)
+.endc
+.end

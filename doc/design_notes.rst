@@ -1,0 +1,109 @@
+.. ==============================================================================
+.. design_notes.rst    Design failures met, their causes and fixes
+.. ==============================================================================
+
+Weilo design notes
+==================
+
+Each note below records a failure met while the first transistor-level cut was
+designed, its cause and its fix, with the run that showed it. Runs named as
+plain ngspice were exploration decks outside the project.
+
+1. Sampling switch
+------------------
+
+1.1 Hold droop of a plain transmission gate
+   A low-threshold PMOS of 10/0.35 um leaked 358 nA in hold at ff, 1.71 V,
+   70 C with the input at 1.70 V and the top plate at 1.10 V (plain ngspice),
+   against about 1.4 nA for 0.1 LSB over 4 us. The cause is a gate-source
+   voltage of zero together with short-channel DIBL. A longer PMOS that leaks
+   little enough pushes Ron above 4 kOhm. Fix: a T-switch. In hold its middle
+   node is pulled into a diode-connected NMOS to vss, because the switch has
+   no reference pin, so both output devices see reverse gate drive. The switch
+   bench at ff_1v89_70c with vdd 1.71 V gives a droop of 1e-4 LSB.
+
+1.2 Charge injection adds to the fixed capacitance
+   The first dac_gain run at tt gave a residual gain error of -0.16 % at trim
+   code 100 with gain units sized from the capacitive fixed load (88 fF a
+   side). The channel charge that the switch's output gate releases depends on
+   the input, and acts as about 84 fF of further fixed capacitance. Fix: gain
+   units sized from the measured residual of dac_gain, not from the capacitive
+   estimate. The effective fixed capacitance, about 170 fF a side, exceeds the
+   plan's 150 fF budget, and the gain units absorb it.
+
+2. Capacitor DAC
+----------------
+
+2.1 Slow DAC steps
+   The first dac_gain run at tt left 3.5 LSB of step error 50 ns after an
+   896 LSB step, and a plain ngspice single-side step at ss left 100 LSB.
+   A bit that rises is first dragged below vss through the top plate by the
+   MSB that falls with it, and the 2 um PMOS of each driver unit could not
+   recover in time. Fix: 6 um PMOS units, repeated 12, 8, 4 and 2 times on
+   bits 8 to 5. The second run at tt left 0.0004 LSB.
+
+2.2 A bench that drove a plate above the rail
+   The first dac_gain bench moved the largest sampled input to the code-64
+   state, which drives one top plate to 1.89 V, above a 1.8 V supply, and the
+   junctions of the switch bent the measured DAC weight to 0.93. Fix: the DAC
+   weight is measured with a zero input, where both plates stay inside the
+   rails.
+
+2.3 Mismatch of one-instance binary capacitors
+   In the models that the sign-off runs load, cap_mim_m3_1 takes its
+   multiplier as mult, not MF. The kit's symbol writes MF and m, so the
+   capacitance multiplies correctly (dac_gain at tt reads c256_over_c1 =
+   254.13 for a 253-unit instance plus its 1.13-unit filler), but a 253-unit
+   instance draws one unit's mismatch for all its copies. Fix: left for the
+   mismatch runs, which must give each binary capacitor its area's statistics.
+
+3. Comparator and bias
+----------------------
+
+3.1 Specific-current fit
+   The first ACM fit gave a mobility of 13.5 cm2/Vs. Far below threshold,
+   leakage lowers gm/ID again, and those points fell inside the fitting window.
+   Fix: the fit uses only points above the gm/ID peak, and gives 536 cm2/Vs.
+
+3.2 Simulator mode
+   Exploration decks without the kit's ngspice init file gave a tail of
+   13.4 uA, while the startup bench at tt gave 11.98 uA. The init file changes
+   how ngspice reads W and nf. Fix: the sizing script writes the kit's init
+   file into its run folder, and the bias resistor went from 35 to 32 um
+   (13.42 uA at tt).
+
+3.3 Latch memory
+   In a plain ngspice run at tt the latch resolved a 5 mV input toward its
+   previous decision. The StrongARM outputs drove the stacked NMOS of the
+   set-reset NAND gates, whose gate capacitance depends on the held state.
+   Fix: they drive the grounded NMOS, and 0.2 mV against the previous state is
+   decided correctly.
+
+3.4 Model range of the start-up pull-ups
+   A 0.42/20 PMOS stopped ngspice at ss with a fatal BSIM parameter check.
+   Fix: 0.5/20 pull-ups.
+
+3.5 Tail headroom at ss
+   With the cascode-bias resistor at 89 um the tail's margin was 31 mV in
+   cmp_speed at ss_1v71_0c. Fix: 110 um, which gives about 62 mV.
+
+3.6 Preamplifier noise above its budget
+   The preamplifier contributes 0.32 to 0.36 mV rms (cmp_noise at tt and ff)
+   against the plan's 0.2 mV budget, while the total stays under the 0.5 mV
+   limit. The small pair (W L about 1 um2, with L at most 0.5 um) adds 1/f
+   noise, and its thermal noise is above the long-channel estimate. Larger
+   output capacitors would only reach about 0.27 mV. Not fixed.
+
+4. Logic
+--------
+
+4.1 Constant output through a buffer
+   The first synthesis put a buffer between the tie cell and dnt, because
+   hilomap left an assign that insbuf then buffered. Fix: no insbuf, and
+   opt_clean -purge after hilomap, so the tie cell drives dnt directly.
+
+4.2 Testbench arithmetic width
+   The logic bench's ideal DAC disagreed by one code at trim codes 000 and
+   111, because a sum of two one-bit values was evaluated one bit wide. Fix:
+   each bit is added separately. At trim code 100 the two errors cancelled,
+   which is why the ramp had passed.

@@ -1,0 +1,159 @@
+.. ==============================================================================
+.. design_review.rst    Findings of the plan's design review
+.. ==============================================================================
+
+Weilo design review
+===================
+
+1. Findings
+-----------
+
+The plan was reviewed before any design work by reviewers who saw only the
+requirements and the plan. Each finding below came with a concrete failing
+case, and each is covered by a test or a run of this project. Severity is
+serious where a locked limit would have been missed and minor otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Termination raised with the tenth decision, after the last trial. Code
+       533 converts to 532, and a ramp loses every odd code.
+     - serious
+     - The edge that registers the ninth decision resolves the 1 Cu bit and
+       raises the P-side termination. The tenth decision is data[0].
+     - logic_sim (ramp finds every code 0 to 1023 in order), dc8 at tt
+   * - DR2
+     - Regular-threshold transmission gate dead near 0.90 V at ss, 1.71 V,
+       0 C (about 30 kOhm, tau 0.86 us).
+     - serious
+     - Low-threshold devices, Ron at most 1.6 kOhm over 0.5 to 1.7 V at that
+       corner.
+     - switch bench (ron_max_ohm at ss_1v71_0c)
+   * - DR3
+     - Fixed top-plate capacitance of 65 to 128 fF at ff with low
+       capacitors gives 1.25 to 2.5 LSB of gain error at code 960.
+     - serious
+     - Two gain units a side, in the 256 Cu and 128 Cu capacitors, sample
+       their own input and are driven once the sample switch has opened.
+       Residual budget 0.1 % at mid trim code. Pair L at most 0.5 um.
+     - dac_gain at each corner, dc8
+   * - DR4
+     - Preamplifier outputs loaded by the latch alone give 0.37 to 0.42 mV
+       rms of noise at ff, 70 C.
+     - serious
+     - About 30 fF of MIM on each preamplifier output sets the noise
+       bandwidth.
+     - cmp_noise (comparator_noise row, every corner)
+   * - DR5
+     - Input common mode 1.00 V leaves the cascoded tail 30 mV of margin at
+       ss, 1.71 V, 0 C.
+     - serious
+     - Input common mode 1.10 V, tail and cascode at i_f near 1.
+     - tail_margin_mv printed by cmp_speed at ss
+   * - DR6
+     - A dead bias measured against its own final value passes, and a fast
+       ramp can start the loop without its start-up device.
+     - serious
+     - Figure taken against the operating-point tail current as the worst of
+       a 1 us ramp, a 100 us ramp and a dead start. A measure that never
+       triggers fails.
+     - startup (bias_startup row), fault no_startup
+   * - DR7
+     - Comparator benches with the switches off leave the top plates at the
+       gmin operating point near 0.86 V, and the tail in triode.
+     - serious
+     - Every node has a DC path. cmp_noise runs with the switches on,
+       cmp_speed samples its input before it opens them.
+     - cmp_noise and cmp_speed, which print vin_cm_mv
+   * - DR8
+     - dc8 at ss estimated at 11 to 27 minutes, and CI runs seven such runs.
+     - serious
+     - One kit instance with MF and m per binary capacitor. Run time measured
+       at tt and ss and given to the bench as its time limit.
+     - dc8 run times in the README, CI wall time
+   * - DR9
+     - Sampling settling budgeted for half scale at typical. The 896 LSB step
+       from code 960 to 64 at ss with high capacitors needs tau at most 85 ns.
+     - minor
+     - Ron at most 1.6 kOhm at ss.
+     - switch bench, dc8 (code 64 follows code 960)
+   * - DR10
+     - Reference charge taken from 1024-unit arrays.
+     - minor
+     - About 680 Cu vref^2 a conversion, 10 uW, total budget 57 uW.
+     - power
+   * - DR11
+     - A supply ramp at the start of dc8 leaves 5 us for a bias that may take
+       10 us.
+     - minor
+     - dc8 starts from the operating point, releases reset at 1 us and
+       discards its first conversion.
+     - dc8
+   * - DR12
+     - Short-channel threshold at ss makes the pair's gate-source voltage 0.82
+       to 0.84 V, leaving the tail 45 to 70 mV.
+     - serious
+     - Pair body tied to its common source in an isolated p-well.
+     - tail_margin_mv of cmp_speed at ss
+   * - DR13
+     - Sample switch PMOS leaks in hold at ff, 1.71 V, 70 C with the input
+       at 1.70 V (hand estimate up to 1 LSB).
+     - serious
+     - Droop measured at that crossing against 0.1 LSB, with a longer PMOS
+       or a T-switch as the remedy.
+     - switch bench (droop_lsb, ff_1v89_70c at vdd 1.71 V)
+   * - DR14
+     - Start-up time counted from the start of a 100 us ramp fails by
+       construction, and a measure started after it may never trigger.
+     - serious
+     - Each case is timed from the moment the supply is final or the dead
+       start is released, as max(0, last time outside the band minus that
+       origin).
+     - startup, tests of settle_time
+   * - DR15
+     - Disabled trims add 0 to 0.875 Cu that the fixed gain units do not
+       follow, so the residual swings to +0.17 % and -0.13 % at the trim
+       extremes.
+     - minor
+     - The 0.1 % budget holds at mid trim code, and the swing is printed.
+     - dac_gain at trim codes 000, 100 and 111
+
+2. Second review
+----------------
+
+A second reading of the plan against the specification found two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - No bench uses an extracted array. With 240 fF of drawn top-plate
+       routing instead of the estimated 40 fF, codes 64 and 960 move by 3
+       LSB while dc_corners still passes on the schematic, and a cell with
+       estimated wire loads can never match its layout in LVS.
+     - serious
+     - The drawn capacitors will form their own cell without switches or
+       wire loads, in a configuration of kind analog, and its extracted
+       netlist will load both sides in dc8, cmp_noise and dac_gain.
+     - not built yet: dc_corners and comparator_noise stay on the pending
+       list until the array is drawn and extracted
+   * - R2.2
+     - A beta multiplier whose operating point is the dead state gives a
+       start-up time of about zero, because every transient stays dead too.
+     - serious
+     - The startup bench fails unless the operating-point tail current at
+       each corner lies within a stated band around its design value.
+     - startup (tail_op_ua and its band)
