@@ -52,7 +52,7 @@ cva valid 0 10f
 
 .save v(vdd) i(vdd) v(vrs) i(vrefs) v(cks) i(vclk) v(valid)
 
-.tran 1n {tto+10n}
+.tran 1n {tto+10n} 0 10n
 
 .control
 set num_threads=1

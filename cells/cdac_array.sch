@@ -36,14 +36,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -400 0 0 {name=C8 model=cap_mim_m3_1 W=5 L
 C {lab_pin.sym} 200 -430 0 0 {name=l24 sig_type=std_logic lab=top}
 C {lab_pin.sym} 200 -370 0 0 {name=l25 sig_type=std_logic lab=b8}
 T {253 Cu} 270 -370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -400 0 0 {name=C8F model=cap_mim_m3_1 W=5 L=5.67 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -400 0 0 {name=C8F model=cap_mim_m3_1 W=5 L=5.84 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -430 0 0 {name=l26 sig_type=std_logic lab=top}
 C {lab_pin.sym} 500 -370 0 0 {name=l27 sig_type=std_logic lab=b8}
 T {filler, 3 Cu less gain unit and Cu/4} 570 -370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -400 0 0 {name=C8G model=cap_mim_m3_1 W=5 L=8.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -400 0 0 {name=C8G model=cap_mim_m3_1 W=5 L=8.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -430 0 0 {name=l28 sig_type=std_logic lab=top}
 C {lab_pin.sym} 800 -370 0 0 {name=l29 sig_type=std_logic lab=g8}
-T {gain unit, half the fixed top-plate capacitance} 870 -370 0 0 0.25 0.25 {}
+T {gain unit, centres the residual gain error over the corners} 870 -370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -400 0 0 {name=C8T2 model=cap_mim_m3_1 W=2.42 L=2.42 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -430 0 0 {name=l30 sig_type=std_logic lab=top}
 C {lab_pin.sym} 1100 -370 0 0 {name=l31 sig_type=std_logic lab=t8_2}
@@ -61,11 +61,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -150 0 0 {name=C7 model=cap_mim_m3_1 W=5 L
 C {lab_pin.sym} 200 -180 0 0 {name=l36 sig_type=std_logic lab=top}
 C {lab_pin.sym} 200 -120 0 0 {name=l37 sig_type=std_logic lab=b7}
 T {125 Cu} 270 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -150 0 0 {name=C7F model=cap_mim_m3_1 W=5 L=5.67 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -150 0 0 {name=C7F model=cap_mim_m3_1 W=5 L=5.84 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 -180 0 0 {name=l38 sig_type=std_logic lab=top}
 C {lab_pin.sym} 500 -120 0 0 {name=l39 sig_type=std_logic lab=b7}
 T {filler} 570 -120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -150 0 0 {name=C7G model=cap_mim_m3_1 W=5 L=8.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -150 0 0 {name=C7G model=cap_mim_m3_1 W=5 L=8.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -180 0 0 {name=l40 sig_type=std_logic lab=top}
 C {lab_pin.sym} 800 -120 0 0 {name=l41 sig_type=std_logic lab=g7}
 T {gain unit} 870 -120 0 0 0.25 0.25 {}
