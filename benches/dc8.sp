@@ -77,7 +77,6 @@ cd0 d0 0 10f
 cva valid 0 10f
 
 .save v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-.save v(xadc.top_p) v(xadc.top_n)
 
 .tran 1n {tstop} 0 10n
 
@@ -87,6 +86,5 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata dc8.txt v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-wrdata dc8_top.txt v(xadc.top_p) v(xadc.top_n)
 .endc
 .end

@@ -29,7 +29,19 @@ plain ngspice were exploration decks outside the project.
    the input, and acts as about 84 fF of further fixed capacitance. Fix: gain
    units sized from the measured residual of dac_gain, not from the capacitive
    estimate. The effective fixed capacitance, about 170 fF a side, exceeds the
-   plan's 150 fF budget, and the gain units absorb it.
+   architecture's 150 fF budget, and the gain units absorb it. A dc8 run at tt with
+   the first, smaller gain units read 63 for code 64 and 961 for code 960,
+   as a residual of -0.16 % predicts.
+
+1.3 Residual gain error over the corners
+   Gain units sized for zero residual at tt left +0.108 % at ss_1v71_0c and
+   -0.082 % at ff_1v89_70c (dac_gain), against a budget of 0.1 %. The switch's
+   injection and the preamplifier's capacitance do not follow the MIM corner,
+   while the gain units do. Fix: the gain units were set to centre the
+   residual over the three corners (5 x 8.03 um each, with the 256 and 128 Cu
+   fillers lengthened to match), which gives +0.001, +0.095 and -0.095 %.
+   Note that the first correction went the wrong way, because a positive
+   residual means over-compensation.
 
 2. Capacitor DAC
 ----------------
@@ -89,7 +101,7 @@ plain ngspice were exploration decks outside the project.
 
 3.6 Preamplifier noise above its budget
    The preamplifier contributes 0.32 to 0.36 mV rms (cmp_noise at tt and ff)
-   against the plan's 0.2 mV budget, while the total stays under the 0.5 mV
+   against the architecture's 0.2 mV budget, while the total stays under the 0.5 mV
    limit. The small pair (W L about 1 um2, with L at most 0.5 um) adds 1/f
    noise, and its thermal noise is above the long-channel estimate. Larger
    output capacitors would only reach about 0.27 mV. Not fixed.
@@ -107,3 +119,18 @@ plain ngspice were exploration decks outside the project.
    111, because a sum of two one-bit values was evaluated one bit wide. Fix:
    each bit is added separately. At trim code 100 the two errors cancelled,
    which is why the ramp had passed.
+
+5. Benches
+----------
+
+5.1 Run time of the top-level transient
+   With its time step capped at 1 ns, dc8 took 41 minutes at tt_1v80_27c on
+   one thread, which would leave the slow corner close to its limit. The
+   logic's edges and the DAC's settling are already resolved by the
+   simulator's truncation-error control, so the cap was raised to 10 ns. dc8
+   at tt then took 20 minutes and converted every input exactly.
+
+5.2 Expressions in control blocks
+   The first dc8 and power decks stopped with an invalid stop time, because
+   ngspice does not expand brace expressions inside a control block. The
+   transient is now a .tran card, and the control block only runs it.

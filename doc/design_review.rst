@@ -1,5 +1,5 @@
 .. ==============================================================================
-.. design_review.rst    Findings of the plan's design review
+.. design_review.rst    Findings of the architecture's design review
 .. ==============================================================================
 
 Weilo design review
@@ -8,9 +8,9 @@ Weilo design review
 1. Findings
 -----------
 
-The plan was reviewed before any design work by reviewers who saw only the
-requirements and the plan. Each finding below came with a concrete failing
-case, and each is covered by a test or a run of this project. Severity is
+The architecture was reviewed against the requirements before any design work.
+Each finding below came with a concrete failing case, and each is covered by a
+test or a run of this project. Severity is
 serious where a locked limit would have been missed and minor otherwise.
 
 .. list-table::
@@ -35,7 +35,7 @@ serious where a locked limit would have been missed and minor otherwise.
      - serious
      - Low-threshold devices, Ron at most 1.6 kOhm over 0.5 to 1.7 V at that
        corner.
-     - switch bench (ron_max_ohm at ss_1v71_0c)
+     - switch_ron row (switch bench at ss_1v71_0c)
    * - DR3
      - Fixed top-plate capacitance of 65 to 128 fF at ff with low
        capacitors gives 1.25 to 2.5 LSB of gain error at code 960.
@@ -43,7 +43,7 @@ serious where a locked limit would have been missed and minor otherwise.
      - Two gain units a side, in the 256 Cu and 128 Cu capacitors, sample
        their own input and are driven once the sample switch has opened.
        Residual budget 0.1 % at mid trim code. Pair L at most 0.5 um.
-     - dac_gain at each corner, dc8
+     - dac_residual_gain row (dac_gain at each corner), dc8
    * - DR4
      - Preamplifier outputs loaded by the latch alone give 0.37 to 0.42 mV
        rms of noise at ff, 70 C.
@@ -56,7 +56,7 @@ serious where a locked limit would have been missed and minor otherwise.
        ss, 1.71 V, 0 C.
      - serious
      - Input common mode 1.10 V, tail and cascode at i_f near 1.
-     - tail_margin_mv printed by cmp_speed at ss
+     - tail_margin row (cmp_speed at ss_1v71_0c)
    * - DR6
      - A dead bias measured against its own final value passes, and a fast
        ramp can start the loop without its start-up device.
@@ -101,14 +101,14 @@ serious where a locked limit would have been missed and minor otherwise.
        to 0.84 V, leaving the tail 45 to 70 mV.
      - serious
      - Pair body tied to its common source in an isolated p-well.
-     - tail_margin_mv of cmp_speed at ss
+     - tail_margin row (cmp_speed at ss_1v71_0c)
    * - DR13
      - Sample switch PMOS leaks in hold at ff, 1.71 V, 70 C with the input
        at 1.70 V (hand estimate up to 1 LSB).
      - serious
      - Droop measured at that crossing against 0.1 LSB, with a longer PMOS
        or a T-switch as the remedy.
-     - switch bench (droop_lsb, ff_1v89_70c at vdd 1.71 V)
+     - switch_droop row (switch bench at ff_1v89_70c, vdd 1.71 V)
    * - DR14
      - Start-up time counted from the start of a 100 us ramp fails by
        construction, and a measure started after it may never trigger.
@@ -128,7 +128,8 @@ serious where a locked limit would have been missed and minor otherwise.
 2. Second review
 ----------------
 
-A second reading of the plan against the specification found two more cases.
+A second reading of the architecture against the requirements found two more
+cases.
 
 .. list-table::
    :header-rows: 1
@@ -148,12 +149,12 @@ A second reading of the plan against the specification found two more cases.
      - The drawn capacitors will form their own cell without switches or
        wire loads, in a configuration of kind analog, and its extracted
        netlist will load both sides in dc8, cmp_noise and dac_gain.
-     - not built yet: dc_corners and comparator_noise stay on the pending
-       list until the array is drawn and extracted
+     - not built yet: the extracted_benches item of the pending list holds
+       the rule until the array is drawn and extracted
    * - R2.2
      - A beta multiplier whose operating point is the dead state gives a
        start-up time of about zero, because every transient stays dead too.
      - serious
      - The startup bench fails unless the operating-point tail current at
        each corner lies within a stated band around its design value.
-     - startup (tail_op_ua and its band)
+     - startup, which fails unless tail_op_ua lies within 6.7 to 26.8 uA

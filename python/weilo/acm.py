@@ -81,16 +81,22 @@ def specific_current_per_square(mobility, n, cox, phi_t):
 # ------------------------------------------------------------------------------
 # Fits
 # ------------------------------------------------------------------------------
+def _sweep(bias, drain, kind, least):
+    """Checked arrays of one sweep: finite, long enough, bias increasing."""
+    bias = np.asarray(bias, dtype=float)
+    drain = np.asarray(drain, dtype=float)
+    if bias.ndim != 1 or bias.shape != drain.shape or bias.size < least:
+        raise MeasureError(f"{kind} sweep is missing or too short")
+    if not (np.all(np.isfinite(bias)) and np.all(np.isfinite(drain))):
+        raise MeasureError(f"{kind} sweep holds a value that is not finite")
+    if np.any(np.diff(bias) <= 0):
+        raise MeasureError(f"{kind} voltage is not increasing")
+    return bias, drain
+
+
 def fit_slope_and_specific_current(vg, drain, phi_t):
     """n from the weak-inversion peak of gm/ID, then I_S from the strong-inversion window."""
-    vg = np.asarray(vg, dtype=float)
-    drain = np.asarray(drain, dtype=float)
-    if vg.ndim != 1 or vg.shape != drain.shape or vg.size < 20:
-        raise MeasureError("gate sweep is missing or too short")
-    if not (np.all(np.isfinite(vg)) and np.all(np.isfinite(drain))):
-        raise MeasureError("gate sweep holds a value that is not finite")
-    if np.any(np.diff(vg) <= 0):
-        raise MeasureError("gate voltage is not increasing")
+    vg, drain = _sweep(vg, drain, "gate", 20)
     if np.any(drain <= 0) or np.any(np.diff(drain) <= 0):
         raise MeasureError("drain current is not positive and increasing")
 
@@ -113,13 +119,8 @@ def fit_slope_and_specific_current(vg, drain, phi_t):
 
 def early_voltage(vds, drain, at=VDS_SWEEP):
     """V_A = ID/gds - VDS at one drain voltage."""
-    vds = np.asarray(vds, dtype=float)
-    drain = np.asarray(drain, dtype=float)
-    if vds.ndim != 1 or vds.shape != drain.shape or vds.size < 10:
-        raise MeasureError("drain sweep is missing or too short")
-    if not (np.all(np.isfinite(vds)) and np.all(np.isfinite(drain))):
-        raise MeasureError("drain sweep holds a value that is not finite")
-    if np.any(np.diff(vds) <= 0) or not vds[0] < at < vds[-1]:
+    vds, drain = _sweep(vds, drain, "drain", 10)
+    if not vds[0] < at < vds[-1]:
         raise MeasureError(f"drain sweep does not span {at} V")
     conductance = np.interp(at, vds, np.gradient(drain, vds))
     current = np.interp(at, vds, drain)
