@@ -46,22 +46,17 @@ op
 let vin_cm_mv = 500*(v(top_p)+v(top_n))
 print vin_cm_mv
 
-ac lin 1 1k 1k
-let preamp_gain = abs(v(xcmp.xcore.outp)-v(xcmp.xcore.outn))/abs(v(top_p)-v(top_n))
-print preamp_gain
+* gain and output noise on one grid, from 1 kHz to 10 GHz, well past the
+* load pole
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1e3 1e10
+let gain_out = mag(v(xcmp.xcore.outp)-v(xcmp.xcore.outn))
+let gain_in  = mag(v(top_p)-v(top_n))
+wrdata cmp_noise_gain.txt gain_out gain_in
 
-* output noise from 1 kHz to 10 GHz, well past the load pole
 noise v(xcmp.xcore.outp,xcmp.xcore.outn) vsp dec 20 1e3 1e10
-setplot noise2
-let preamp_mv = 1e3*onoise_total/ac1.preamp_gain
-
-* The StrongARM's own noise is not simulated. It is taken as 1.0 mV rms at the
-* latch input, about twice sqrt(kT/C) of its 10 fF integrating nodes referred
-* through an integration gain near 1, and is divided by the preamplifier gain.
-let latch_noise = 1.0e-3
-let latch_mv = 1e3*latch_noise/ac1.preamp_gain
-let noise_mv = sqrt(preamp_mv^2 + latch_mv^2)
-print preamp_mv latch_mv noise_mv
-echo "noise_mv is an estimate: .noise of the preamplifier plus an assumed latch noise"
+setplot noise1
+wrdata cmp_noise.txt onoise_spectrum
 .endc
 .end

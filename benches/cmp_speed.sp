@@ -64,13 +64,10 @@ rtemp  tempc 0  1meg
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 0.1n 2.5u
-
-let half = v(vdd)[0]/2
-meas tran tclk  when v(clk)=$&half rise=2
-meas tran tdec  when v(dec)=$&half rise=1
-let decision_ns = 1e9*(tdec - tclk)
-print decision_ns
+wrdata cmp_speed.txt v(clk) v(dec)
 
 * tail headroom just before the timed edge
 * margin = min(V(tail) - V(mid), V(mid)) - VDSsat, the worse of the cascode

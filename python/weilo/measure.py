@@ -49,6 +49,8 @@ def _check_series(t, y):
     y = np.asarray(y, dtype=float)
     if t.ndim != 1 or t.shape != y.shape or t.size < 2:
         raise MeasureError("time and value series differ in shape or are too short")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasureError("a series holds a value that is not finite")
     if np.any(np.diff(t) < 0):
         raise MeasureError("time is not monotonic")
     return t, y

@@ -29,7 +29,7 @@ The table below gives every figure of this release with the run that made it. A 
 | power.total_uw, rows power and power_stretch | at most 150 uW (stretch 80) | 45.5 (supply 38.3, reference 7.2, clock 0.03) | tt_1v80_27c | sim power tt_1v80_27c |
 | startup.settle_us, row bias_startup | at most 10 us | 0.38 / 0.54 / 0.28 | tt / ss / ff | sim startup at each corner |
 | startup.tail_op_ua, band of the startup bench | 6.7 to 26.8 uA | 13.42 / 11.45 / 16.76 | tt / ss / ff | sim startup at each corner |
-| cmp_noise.noise_mv, row comparator_noise (estimate, schematic DAC) | at most 0.5 mV rms | 0.344 / 0.318 / 0.382 | tt / ss / ff | sim cmp_noise at each corner |
+| cmp_noise.noise_mv, row comparator_noise (estimate, schematic DAC) | at most 0.5 mV rms | 0.345 / 0.319 / 0.383 | tt / ss / ff | sim cmp_noise at each corner |
 | cmp_speed.decision_ns, row comparator_decision | at most 100 ns | 0.53 | ss_1v71_0c | sim cmp_speed ss_1v71_0c |
 | cmp_speed.tail_margin_mv, own row tail_margin | at least 0 mV | 61.6 | ss_1v71_0c | sim cmp_speed ss_1v71_0c |
 | switch.ron_max_ohm, own row switch_ron | at most 1600 Ohm | 1342 | ss_1v71_0c | sim switch ss_1v71_0c |
