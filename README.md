@@ -38,7 +38,7 @@ The table below gives every figure of this release with the run that made it. A 
 | dac_gain.gain_err_000_pct, printed | none | -0.110 / -0.021 / -0.203 | tt / ss / ff | sim dac_gain at each corner |
 | dac_gain.gain_err_111_pct, printed | none | +0.084 / +0.186 / -0.018 | tt / ss / ff | sim dac_gain at each corner |
 | dac_gain.step_err_50ns_lsb, printed | none (budget 0.1 LSB) | 0.0013 / 0.0030 / 0.0073 | tt / ss / ff | sim dac_gain at each corner |
-| dac_gain.c256_over_c1, printed | none (254.2 drawn) | 253.9 | tt_1v80_27c | sim dac_gain tt_1v80_27c |
+| dac_gain.c256_over_c1, printed | none (254.2 from the instance sizes) | 253.9 | tt_1v80_27c | sim dac_gain tt_1v80_27c |
 | logic_sim.failures, row logic_bench | 0 | 0 (every code from 0 to 1023 found in order) | none (RTL) | sim logic_sim |
 
 Rows that are not met, not built or not yet judged on the extracted array are listed in `signoff/pending`, which CI prints.
@@ -72,7 +72,7 @@ Two commands cover normal use:
 | `make dc8` | builds the netlists and converts the eight DC inputs at tt_1v80_27c |
 | `make check` | builds everything from source, runs the Python tests and `signoff run signoff/weilo.toml` whole, and prints `signoff/pending` |
 
-`make check` is the test command that CI (`.ci/run`) calls. Most of its time goes to the top-level transients of section 5.
+`make check` is the test command that CI (`.ci/run`) calls. From a fresh clone with an empty HOME it took 18.5 minutes on 8 cores, most of it the three dc8 transients of section 5, which run side by side.
 
 ## 5. Run time of the top-level transient
 
