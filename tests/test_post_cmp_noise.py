@@ -77,11 +77,8 @@ def test_missing_file_fails(tmp_path):
         post_cmp_noise.noise_figures(tmp_path)
 
 
-def test_garbled_file_fails(tmp_path):
+def test_garbled_file_fails(tmp_path, garble):
     write_run(tmp_path)
-    path = tmp_path / "cmp_noise.txt"
-    lines = path.read_text().splitlines()
-    lines[7] = lines[7].replace("e", "q", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble(tmp_path / "cmp_noise.txt", 7)
     with pytest.raises(MeasureError):
         post_cmp_noise.noise_figures(tmp_path)

@@ -128,11 +128,8 @@ def test_missing_case_fails(tmp_path):
         post_startup.startup_figures(tmp_path)
 
 
-def test_garbled_case_fails(tmp_path):
+def test_garbled_case_fails(tmp_path, garble):
     good_folder(tmp_path)
-    path = tmp_path / "startup_ramp1.txt"
-    lines = path.read_text().splitlines()
-    lines[5] = lines[5].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble(tmp_path / "startup_ramp1.txt", 5)
     with pytest.raises(MeasureError):
         post_startup.startup_figures(tmp_path)
