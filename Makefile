@@ -31,13 +31,13 @@ build/netlist/%.spice: cells/%.sch
 # ------------------------------------------------------------------------------
 logic: build/netlist/sar_logic.spice
 
-build/synth/sar_logic.v: rtl/sar_logic.sv flow/synth.tcl
+build/synth/sar_logic.json: rtl/sar_logic.sv flow/synth.tcl
 	@mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl -l build/synth/yosys.log
 
-build/netlist/sar_logic.spice: build/synth/sar_logic.v python/weilo/gates.py
+build/netlist/sar_logic.spice: build/synth/sar_logic.json python/weilo/gates.py
 	@mkdir -p build/netlist
-	$(PYTHON) -m weilo.gates build/synth/sar_logic.v $@
+	$(PYTHON) -m weilo.gates build/synth/sar_logic.json $@
 
 logic-sim:
 	@mkdir -p build/logic_sim

@@ -55,7 +55,8 @@ rsamp  ssamp samp 500
 * P side H = 0 0001 1111 and termination high, L = 1 1101 1111 and termination
 * high; N side H = 1 1110 0000, L = 0 0010 0000. Trims follow the logic's gating
 * (bit 8 or 7 of the same side AND the trim code), and the two low trim bits
-* always move together.
+* always move together. The sources from vp8 to vnr7l are generated: they are
+* typed out by benches/dac_gain_stimulus.py.
 vp8    sp8    0 pwl(0 {vdd} 883n {vdd} 884n 0 1233n 0 1234n {vdd} 3449n {vdd} 3450n 0 3799n 0
 + 3800n {vdd} 5132n {vdd} 5133n 0 5482n 0 5483n {vdd} 7698n {vdd} 7699n 0 8048n 0
 + 8049n {vdd} 9381n {vdd} 9382n 0 9731n 0 9732n {vdd} 11947n {vdd} 11948n 0 12297n 0

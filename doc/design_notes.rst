@@ -55,8 +55,8 @@ plain ngspice were exploration decks outside the project.
    bits 8 to 5. The second run at tt left 0.0004 LSB.
 
 2.2 A bench that drove a plate above the rail
-   The first dac_gain bench moved the largest sampled input to the code-64
-   state, which drives one top plate to 1.89 V, above a 1.8 V supply, and the
+   The first dac_gain bench (at tt_1v80_27c) moved the largest sampled input
+   to the code-64 state, which drives one top plate to 1.89 V, above a 1.8 V supply, and the
    junctions of the switch bent the measured DAC weight to 0.93. Fix: the DAC
    weight is measured with a zero input, where both plates stay inside the
    rails.
@@ -73,7 +73,8 @@ plain ngspice were exploration decks outside the project.
 ----------------------
 
 3.1 Specific-current fit
-   The first ACM fit gave a mobility of 13.5 cm2/Vs. Far below threshold,
+   The first ACM fit (python3 -m weilo.acm at tt) gave a mobility of
+   13.5 cm2/Vs. Far below threshold,
    leakage lowers gm/ID again, and those points fell inside the fitting window.
    Fix: the fit uses only points above the gm/ID peak, and gives 536 cm2/Vs.
 
@@ -92,7 +93,8 @@ plain ngspice were exploration decks outside the project.
    decided correctly.
 
 3.4 Model range of the start-up pull-ups
-   A 0.42/20 PMOS stopped ngspice at ss with a fatal BSIM parameter check.
+   A 0.42/20 PMOS stopped ngspice with a fatal BSIM parameter check in a run
+   at the ss corner.
    Fix: 0.5/20 pull-ups.
 
 3.5 Tail headroom at ss
@@ -100,11 +102,19 @@ plain ngspice were exploration decks outside the project.
    cmp_speed at ss_1v71_0c. Fix: 110 um, which gives about 62 mV.
 
 3.6 Preamplifier noise above its budget
-   The preamplifier contributes 0.32 to 0.36 mV rms (cmp_noise at tt and ff)
+   The preamplifier contributes 0.29 to 0.36 mV rms (cmp_noise at ss, tt and ff)
    against the architecture's 0.2 mV budget, while the total stays under the 0.5 mV
    limit. The small pair (W L about 1 um2, with L at most 0.5 um) adds 1/f
    noise, and its thermal noise is above the long-channel estimate. Larger
    output capacitors would only reach about 0.27 mV. Not fixed.
+
+3.7 Early voltage of short devices
+   The ACM script fits V_A/L through the origin from sweeps at 0.5, 1 and
+   2 um, which read 8.1, 14.3 and 15.9 V (python3 -m weilo.acm at tt). The
+   short device does not follow the per-length model, so the fitted 9.5 V/um
+   gives the pair 4.8 V instead of 8.1 V, and the script asks for a 102 kOhm
+   load. The preamp uses 93 kOhm, which gives a gain of 8.1 in cmp_noise at
+   tt_1v80_27c. Not fixed in the script.
 
 4. Logic
 --------
@@ -120,6 +130,12 @@ plain ngspice were exploration decks outside the project.
    each bit is added separately. At trim code 100 the two errors cancelled,
    which is why the ramp had passed.
 
+4.3 Testbench lost its reset handler
+   After a mid-run reset the logic bench checked the ramp one conversion out
+   of step (1107 failures in make logic-sim), because the block that clears
+   its queues of pending inputs had been dropped in an edit. Fix: the queues
+   and counters are cleared on the falling edge of rst_n.
+
 5. Benches
 ----------
 
@@ -134,3 +150,17 @@ plain ngspice were exploration decks outside the project.
    The first dc8 and power decks stopped with an invalid stop time, because
    ngspice does not expand brace expressions inside a control block. The
    transient is now a .tran card, and the control block only runs it.
+
+5.3 A start-up case that never settles
+   The first startup post gave no figure when a case never settled, so the
+   planted fault that removes the start-up device left the row unmeasured
+   rather than failed, and a run that cannot be measured does not show a
+   caught fault. Fix: a case that is still outside the band at the end of its
+   window reads its whole window after the origin, a lower bound, and the
+   post refuses a window shorter than 20 us, twice the limit. With the fault,
+   startup reads 30 us at every corner.
+
+5.4 Measurements that accepted NaN
+   A test written for the decision time showed that a waveform holding a NaN
+   passed through the crossing search. Fix: every time series is checked for
+   finite values where it enters the measurement functions.

@@ -10,7 +10,9 @@ Weilo design review
 
 The architecture was reviewed against the requirements before any design work.
 Each finding below came with a concrete failing case, and each is covered by a
-test or a run of this project. Severity is
+test or a run of this project. The figures of the failing cases are the review's own hand
+calculations and charge-model results, not runs of this project. The runs that
+cover them are named in the last column and their results are in the README. Severity is
 serious where a locked limit would have been missed and minor otherwise.
 
 .. list-table::

@@ -25,9 +25,12 @@ opt_clean -purge
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 opt_clean -purge
 
+# short numbered names for the nets and cells that abc made
+yosys rename -enumerate
+
 # ------------------------------------------------------------------------------
 # Write
 # ------------------------------------------------------------------------------
 file mkdir build/synth
-write_verilog -noattr -noexpr build/synth/sar_logic.v
+write_json build/synth/sar_logic.json
 tee -o build/synth/stat.txt stat -liberty $liberty

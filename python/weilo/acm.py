@@ -209,7 +209,6 @@ def run_sweeps(folder):
 def run_drain_sweeps(folder, vg):
     folder = Path(folder)
     count = len(SWEEP_LENGTHS_UM)
-    sources = [f"vd{index} d{index} 0 {VDS_SWEEP}" for index in range(count)]
     # one drain source swept, the others follow it
     sources = ["vdd dd 0 0"] + [f"vd{index} dd d{index} 0" for index in range(count)]
     probes = " ".join(f"i(vd{index})" for index in range(count))

@@ -88,8 +88,8 @@ The sources are arranged as follows.
 | netlist/ | hand-written SPICE above the leaves: cdac, comparator, weilo_adc |
 | rtl/ | sar_logic.sv |
 | flow/ | Yosys synthesis script |
-| benches/ | ngspice testbenches |
-| python/weilo/ | ACM sizing, measurements, gate-level netlist converter |
+| benches/ | ngspice testbenches, and the script that types out the bit sources of dac_gain |
+| python/weilo/ | ACM sizing, measurements, converter of the synthesised netlist to SPICE |
 | tests/ | Python tests, the logic testbench, planted faults |
 | signoff/ | locked limits, the sign-off configuration, the open items |
 | doc/ | design review and design notes |
@@ -100,4 +100,4 @@ The preamplifier is sized by `python3 -m weilo.acm`, which fits n, mobility and 
 
 This release is not signed off. `signoff run` ends in SIGNOFF OPEN, and `signoff/pending` lists every open item with its reason. The figures above are from schematics with estimated wire loads. The rows dc_corners and comparator_noise are met there, but they hold only once the drawn array's extracted netlist loads both sides of dc8, cmp_noise and dac_gain. The model, the trim procedure, mismatch runs, the logic's reset test and OpenROAD flow, the drawn array and the datasheet are not built yet.
 
-The preamplifier contributes 0.29 to 0.36 mV rms of the comparator noise, above its 0.2 mV budget but inside the limit. The effective fixed top-plate capacitance, about 170 fF a side with the switch's charge injection, is above its 150 fF budget and is cancelled by larger gain units. Both are described in `doc/design_notes.rst`.
+The preamplifier contributes 0.29 to 0.36 mV rms of the comparator noise (sim cmp_noise at each corner), above its 0.2 mV budget but inside the limit. The effective fixed top-plate capacitance, about 170 fF a side with the switch's charge injection (the first dac_gain run at tt_1v80_27c, schematic), is above its 150 fF budget and is cancelled by larger gain units. Both are described in `doc/design_notes.rst`.
