@@ -7,12 +7,12 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIGNOFF   := signoff/weilo.toml
 export PYTHONPATH := $(CURDIR)/python
 
-CELLS     := sample_switch cdac_array cdac_driver preamp strongarm_latch bias_mirror
+CELLS     := sample_switch cdac_array gain_switch cdac_driver preamp strongarm_latch bias_mirror
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic logic-sim dc8 test check clean
+.PHONY: all netlists logic layout logic-sim dc8 crossings test check clean
 
-all: netlists logic
+all: netlists logic layout
 
 # ------------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -25,6 +25,19 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Drawn capacitor array from its placement table
+# ------------------------------------------------------------------------------
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/cdac_array.gds
+
+build/layout/cdac_array.gds: layout/cdac_array.tcl layout/cdac_array.place
+	@mkdir -p build/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac_array.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	    || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "no GDS written, see build/layout/magic.log"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # SAR logic: Yosys to sky130_fd_sc_hd, then transistor-level SPICE
@@ -50,10 +63,15 @@ logic-sim:
 dc8: all
 	signoff sim $(SIGNOFF) dc8 --corner tt_1v80_27c
 
+# the crossing runs are recorded in doc/design_notes.rst, not run by CI
+crossings: all
+	signoff run crossings/crossings.toml
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
 check: test
+	signoff run signoff/cdac_array.toml
 	signoff run $(SIGNOFF)
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 

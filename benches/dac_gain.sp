@@ -167,8 +167,8 @@ rck8  sck8  ck8  10
 rck0  sck0  ck0  10
 rckr  sckr  ckr  10
 vtop  cktop 0  0
-xcheck cktop vss0 vss0 ck8 ckr ckr ckr ckr ckr ckr ckr ck0 ckr
-+ ckr vss0 vss0 ckr vss0 vss0 ckr ckr vdd 0  cdac_array
+xcheck cktop ck8 ckr ckr ckr ckr ckr ckr ckr ck0 ckr
++ ckr vss0 vss0 ckr vss0 vss0 ckr ckr 0  cdac_array
 
 .save v(top_p) v(top_n) v(vrs) i(vtop)
 

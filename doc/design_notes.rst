@@ -66,8 +66,32 @@ plain ngspice were exploration decks outside the project.
    multiplier as mult, not MF. The kit's symbol writes MF and m, so the
    capacitance multiplies correctly (dac_gain at tt reads c256_over_c1 =
    254.13 for a 253-unit instance plus its 1.13-unit filler), but a 253-unit
-   instance draws one unit's mismatch for all its copies. Fix: left for the
-   mismatch runs, which must give each binary capacitor its area's statistics.
+   instance draws one unit's mismatch for all its copies. Fix: the schematic
+   of cdac_array gives each instance an own format that writes mult equal to
+   its count, and the extracted array has one instance a unit.
+
+2.4 Top-plate capacitance of the first drawn array
+   The first layout of cdac_array had 5.4 um bottom plates with 2.3 um
+   channels between them, and 1.2 um met4 straps that crossed both dummy rows
+   to a met4 bar. Its extraction gave 195 fF from the top plate to ground and
+   an array_dnl of 0.13 LSB (array bench at tt_1v80_27c). The straps coupled
+   to the dummies they crossed, and the strap edges over the channels coupled
+   to the substrate and to the met2 tracks below, most of all per unit on the
+   sparse nets. Fix: the straps rise to met5 to cross the dummy ring (139 fF),
+   they are 0.6 um wide (129 fF), and each bottom plate fills its slot but for
+   a 0.4 um slit, which shields the channels and the tracks. The same run
+   then gave 84.9 fF and 0.030 LSB. Nine spare dummies under the straps
+   added about 11 fF of that. Eight of them now end the outer columns, where
+   each strap stops at its column's last active piece, and the run gives
+   76.3 fF and 0.035 LSB.
+
+2.5 Pieces below the kit generator's minimum
+   Magic's cap_mim_m3_1 generator draws nothing under 2 x 2 um, while the
+   Cu/8 and Cu/16 trims are 1.67 and 1.14 um and a filler can be smaller
+   still. Fix: the layout script paints capm, its contacts and the met3
+   plate directly to the kit's rules (capm at least 1.0 um), and Magic
+   extracts each piece as sky130_fd_pr__cap_mim_m3_1. The sizing script
+   stops on a filler under 1.0 um.
 
 3. Comparator and bias
 ----------------------
@@ -109,12 +133,41 @@ plain ngspice were exploration decks outside the project.
    output capacitors would only reach about 0.27 mV. Not fixed.
 
 3.7 Early voltage of short devices
-   The ACM script fits V_A/L through the origin from sweeps at 0.5, 1 and
-   2 um, which read 8.1, 14.3 and 15.9 V (python3 -m weilo.acm at tt). The
-   short device does not follow the per-length model, so the fitted 9.5 V/um
-   gives the pair 4.8 V instead of 8.1 V, and the script asks for a 102 kOhm
-   load. The preamp uses 93 kOhm, which gives a gain of 8.1 in cmp_noise at
-   tt_1v80_27c. Not fixed in the script.
+   The ACM script first fitted V_A/L through the origin from sweeps at 0.5, 1
+   and 2 um, which read 8.1, 14.3 and 15.9 V (python3 -m weilo.acm at tt).
+   The short device does not follow the per-length model, so the fitted
+   9.5 V/um gave the pair 4.8 V instead of 8.1 V, and the script asked for a
+   102 kOhm load. Fix: the sweeps bracket the pair at 0.35, 0.5 and 0.7 um
+   (5.1, 8.1 and 11.2 V), and an affine V_A(L) is read at 0.5 um (7.8 V). The
+   script now asks for 96.6 kOhm. For the preamplifier as built (6.71 uA a
+   side, 92.5 kOhm) it predicts a gain of 7.70 against 8.10 simulated at tt
+   (test_acm_gain), where the origin fit predicted 7.36. The rest of the gap
+   is the ACM transconductance of the short pair.
+
+3.8 Latch noise was assumed
+   cmp_noise added a fixed 1.0 mV rms at the latch input, so part of
+   comparator_noise came from no simulation. ngspice has no periodic noise
+   analysis, and the integrating phase has no operating point of its own.
+   Fix: the bench holds the latch pair's drains at the supply with the clock
+   high, takes the latch devices' own noise at the held drains from .noise,
+   refers it to the latch input by the simulated transconductance, and
+   weighs it with sinc^2(f T), where T runs from the clock edge until the
+   outputs' common mode has fallen by the threshold of a replica PMOS. This
+   gives 0.71, 0.62 and 0.81 mV at the latch input with T of 90, 161 and
+   61 ps (cmp_noise at tt, ss and ff). Flicker noise of the 2/0.15 pair,
+   counted from 1 kHz, is close to half of that power. Referred through the preamplifier gain it adds 0.075 to
+   0.10 mV, and the total is 0.33, 0.30 and 0.38 mV rms. The kT/C left on
+   the integrating nodes by the reset devices, and noise during regeneration,
+   are not in the estimate.
+
+3.9 Comparator offset with mismatch
+   The offset over 30 fixed seeds has a sigma of 8.5 mV at every corner
+   (cmp_offset with --samples 30), against the architecture's estimate of
+   about 5 mV. The preamplifier's pair (1.95/0.5 um) gives 8.7 mV of it, and
+   the latch's input pair adds 2.1 mV referred through the gain. No row
+   bounds it. Halving it needs about four times the pair's area, which the
+   0.5 um length limit turns into a wider pair at a lower inversion level and
+   more input capacitance. Not fixed.
 
 4. Logic
 --------
@@ -164,3 +217,10 @@ plain ngspice were exploration decks outside the project.
    A test written for the decision time showed that a waveform holding a NaN
    passed through the crossing search. Fix: every time series is checked for
    finite values where it enters the measurement functions.
+
+5.5 Slow DC sweeps of the comparator
+   Every step of the offset sweep takes ngspice's gmin stepping in the kit's
+   compatibility mode, even without mismatch, and a sweep in 0.1 mV steps took
+   about 30 s a sample. The crossing is interpolated within a step, and 1 mV
+   steps move it by less than 0.01 uV, so the bench sweeps +-80 mV in 1 mV
+   steps.

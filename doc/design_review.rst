@@ -160,3 +160,95 @@ cases.
      - The startup bench fails unless the operating-point tail current at
        each corner lies within a stated band around its design value.
      - startup, which fails unless tail_op_ua lies within 6.7 to 26.8 uA
+
+3. Review of the first cut
+--------------------------
+
+The first transistor-level cut was read as netlists and waveforms: one
+conversion at ss, a fixed-seed mismatch run of the comparator core, and runs
+at the crossing of fast and hot with low supply. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+R1_PLACEHOLDER
+   * - R2
+     - cmp_noise added an assumed 1.0 mV rms for the latch, so part of the
+       comparator_noise figure came from no simulation.
+     - serious
+     - The latch is held in its integration phase and its own devices' .noise
+       is referred to its input by the simulated transconductance, weighted by
+       the simulated integration time, and referred through the simulated
+       preamplifier gain.
+     - cmp_noise (comparator_noise row, every corner), tests of
+       post_cmp_noise
+   * - R3
+     - The review's 30 fixed-seed samples of the comparator core at tt gave
+       -12.7 to +4.2 mV of offset, about 2 LSB sigma, and no bench measured
+       it.
+     - minor
+     - A DC sweep of the comparator with the latch held, run without mismatch
+       against 0.2 LSB and with 30 fixed seeds at three corners, printed.
+     - cmp_offset (comparator_offset and comparator_offset_spread rows)
+   * - R4
+     - The ACM script's Early voltage, fitted per unit length through the
+       origin, gave the 0.5 um pair 4.8 V instead of 8.1 V.
+     - minor
+     - An affine V_A(L) over lengths that bracket the pair, read at its
+       length.
+     - test_acm_gain (predicted against simulated gain within 7 %)
+R5_PLACEHOLDER
+
+4. Review of the drawn array
+----------------------------
+
+The drawn array, the model and the logic flow were reviewed with small Magic
+runs of test geometry before the array was drawn. The findings that this
+release covers are listed below. D3 and D5 concern the logic bench and the
+model, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A met3 bottom-plate track between 5 um units needs a pitch of about
+       8 um, because Magic keeps other met3 1.2 to 1.34 um from capm.
+     - serious
+     - Bottom-plate tracks on met2 under the plates, reached by a via2 beside
+       each capm, on a 7.5 um pitch.
+     - drc of signoff/cdac_array.toml (KLayout and Magic's full rules)
+   * - D2
+     - A met4 grid over the array put 140 fF from the top plate to ground,
+       which the model left out.
+     - serious
+     - Straps in one direction only, crossing the dummy ring on met5, and
+       bottom plates that shield the channels. The array bench prints the
+       top plate's capacitance to ground for the model and for the gain
+       units' sizing.
+     - array bench, top_ground_ff (76.3 fF at every corner)
+   * - D4
+     - A strap crossing a bottom-plate wire adds about 0.2 fF, so it cannot
+       serve as the layout fault.
+     - minor
+     - The planted fault puts one unit of the 128 Cu capacitor on the 64 Cu
+       net.
+     - fault array_miswired_unit, caught by array_dnl (1.94 to 1.98 LSB)
+   * - D6
+     - The extracted array adds about 1,250 MIM instances and their inner
+       nodes to every top-level run.
+     - minor
+     - The extracted array has 625 instances a side and no inner node. The
+       dc8 run time is to be measured again with it.
+     - not yet run: dc8 with the extracted array on both sides

@@ -6,10 +6,37 @@
 + tr8_2 tr8_1 tr8_0 tr7_2 tr7_1 tr7_0 vref vdd vss
 
 * ------------------------------------------------------------------------------
-* Array
+* Array and gain-unit switches
 * ------------------------------------------------------------------------------
-xarray top vin samp b8 b7 b6 b5 b4 b3 b2 b1 b0 bt
-+ t8_2 t8_1 t8_0 t7_2 t7_1 t7_0 g8 g7 vdd vss  cdac_array
+xarray top b8 b7 b6 b5 b4 b3 b2 b1 b0 bt
++ t8_2 t8_1 t8_0 t7_2 t7_1 t7_0 g8 g7 vss  cdac_array
+xgsw   vin samp g8 g7 vdd vss  gain_switch
+
+* ------------------------------------------------------------------------------
+* Estimated runs outside the drawn array
+* ------------------------------------------------------------------------------
+* The array's own wiring comes with its extraction. These stand for the short
+* runs from each driver to the array edge and from the top strap's bus to the
+* switch and comparator.
+cw_top   top   vss  10f
+cw_b8    b8    vss  5f
+cw_b7    b7    vss  5f
+cw_b6    b6    vss  5f
+cw_b5    b5    vss  5f
+cw_b4    b4    vss  5f
+cw_b3    b3    vss  5f
+cw_b2    b2    vss  5f
+cw_b1    b1    vss  5f
+cw_b0    b0    vss  5f
+cw_bt    bt    vss  5f
+cw_t8_2  t8_2  vss  5f
+cw_t8_1  t8_1  vss  5f
+cw_t8_0  t8_0  vss  5f
+cw_t7_2  t7_2  vss  5f
+cw_t7_1  t7_1  vss  5f
+cw_t7_0  t7_0  vss  5f
+cw_g8    g8    vss  5f
+cw_g7    g7    vss  5f
 
 * ------------------------------------------------------------------------------
 * Binary drivers, repeated so that every step settles to 0.1 LSB in 50 ns

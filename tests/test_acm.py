@@ -47,15 +47,45 @@ def test_fit_recovers_slope_factor_and_mobility():
     assert fit_mobility == pytest.approx(mobility, rel=1e-2)
 
 
-def test_fit_early_voltage_per_length():
+def test_fit_early_voltage_affine_in_length():
     vds = np.linspace(0, 1.8, 361)
-    lengths = [0.5, 1.0, 2.0]
+    lengths = [0.5, 0.35, 0.7]
     early = []
     for length in lengths:
-        drain = 2e-6 * (1 + vds / (9.0 * length))
+        volts = 2.0 + 12.0 * length
+        drain = 2e-6 * (1 + vds / volts)
         early.append(acm.early_voltage(vds, drain))
-    assert early[0] == pytest.approx(4.5, rel=1e-3)
-    assert acm.fit_early_per_length(lengths, early) == pytest.approx(9.0, rel=1e-3)
+    assert early[0] == pytest.approx(8.0, rel=1e-3)
+    intercept, slope = acm.fit_early_affine(lengths, early)
+    assert intercept == pytest.approx(2.0, rel=1e-3)
+    assert slope == pytest.approx(12.0, rel=1e-3)
+    assert acm.early_at(0.5, intercept, slope) == pytest.approx(8.0, rel=1e-3)
+
+
+def test_bracketing_lengths_describe_the_pair():
+    # a saturating V_A(L) shaped like the kit's: 8.2, 14.1 and 15.9 V at 0.5, 1 and 2 um
+    def early(length):
+        return 16.0 * (1 - np.exp(-(length - 0.25) / 0.35))
+
+    lengths = np.array(acm.SWEEP_LENGTHS_UM)
+    intercept, slope = acm.fit_early_affine(lengths, early(lengths))
+    pair = early(acm.L_MAX_UM)
+    assert acm.early_at(acm.L_MAX_UM, intercept, slope) == pytest.approx(pair, rel=0.1)
+
+    wide = np.array([0.5, 1.0, 2.0])
+    through_origin = np.dot(wide, early(wide)) / np.dot(wide, wide) * acm.L_MAX_UM
+    assert through_origin < 0.7 * pair
+
+
+def test_predicted_gain_known_answer():
+    n, mobility, cox = 1.4, 0.05, 8.3e-3
+    sheet = acm.specific_current_per_square(mobility, n, cox, PHI_T)
+    drain = 8 * sheet * 2.0
+    gain = acm.predicted_gain(n, mobility, 10.0, cox, PHI_T, 1.0, 0.5, drain, 100e3)
+    gm = 0.5 / (n * PHI_T) * drain
+    ro = 10.0 / drain
+    assert gain == pytest.approx(gm * 100e3 * ro / (100e3 + ro), rel=1e-9)
+    assert acm.predicted_gain(n, mobility, 10.0, cox, PHI_T, 1.0, 0.5, drain, 50e3) < gain
 
 
 def test_size_pair_gives_target_gm_and_gain():
@@ -91,4 +121,8 @@ def test_garbled_drain_sweep_raises():
     with pytest.raises(MeasureError):
         acm.early_voltage(vds[:5], np.ones(5))
     with pytest.raises(MeasureError):
-        acm.fit_early_per_length([1.0], [5.0])
+        acm.fit_early_affine([1.0], [5.0])
+    with pytest.raises(MeasureError):
+        acm.fit_early_affine([1.0, 1.0], [5.0, 6.0])
+    with pytest.raises(MeasureError):
+        acm.early_at(0.5, -10.0, 1.0)

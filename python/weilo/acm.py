@@ -33,7 +33,9 @@ L_MAX_UM    = 0.5          # gate and Miller capacitance on the top plate
 I_F_PAIR    = 8.0
 
 # sweep devices: W/L = 10 at every length, pair length first
-SWEEP_LENGTHS_UM = (0.5, 1.0, 2.0)
+# The Early voltage of short devices does not scale with L, so the lengths
+# bracket the pair's own and the affine fit is read at the pair's length.
+SWEEP_LENGTHS_UM = (0.5, 0.35, 0.7)
 SWEEP_RATIO      = 10.0
 VDS_SWEEP        = 0.9      # pair drain-source voltage at the operating point
 
@@ -129,32 +131,54 @@ def early_voltage(vds, drain, at=VDS_SWEEP):
     return current / conductance - at
 
 
-def fit_early_per_length(lengths_um, early_volts):
-    """Least-squares V_A/L through the origin, in V/um."""
+def fit_early_affine(lengths_um, early_volts):
+    """Least-squares V_A(L) = a + b L, as (a in V, b in V/um)."""
     lengths = np.asarray(lengths_um, dtype=float)
     early = np.asarray(early_volts, dtype=float)
     if lengths.size < 2 or lengths.shape != early.shape:
         raise MeasureError("need an Early voltage at two lengths or more")
+    if np.unique(lengths).size < 2:
+        raise MeasureError("the lengths must differ")
     if np.any(early <= 0) or not np.all(np.isfinite(early)):
         raise MeasureError("Early voltage is not positive and finite")
-    return float(np.sum(lengths * early) / np.sum(lengths ** 2))
+    slope, intercept = np.polyfit(lengths, early, 1)
+    return float(intercept), float(slope)
+
+
+def early_at(length_um, intercept, slope):
+    early = intercept + slope * length_um
+    if early <= 0:
+        raise MeasureError(f"the fitted Early voltage at {length_um} um is not positive")
+    return early
 
 
 # ------------------------------------------------------------------------------
 # Sizing
 # ------------------------------------------------------------------------------
-def size_pair(n, mobility, early_per_um, cox, phi_t, drain=DRAIN_UA * 1e-6,
+def size_pair(n, mobility, early_volts, cox, phi_t, drain=DRAIN_UA * 1e-6,
               i_f=I_F_PAIR, length_um=L_MAX_UM, gain=GAIN):
-    """W, L, gm and the load for the pair; W is rounded to 0.05 um."""
+    """W, L, gm and the load for the pair; W is rounded to 0.05 um.
+
+    early_volts is the Early voltage at length_um.
+    """
     sheet = specific_current_per_square(mobility, n, cox, phi_t)
     ratio = drain / (i_f * sheet)
     width_um = round(length_um * ratio / 0.05) * 0.05
     gm = float(gm_over_id(i_f, n, phi_t)) * drain
-    ro = early_per_um * length_um / drain
+    ro = early_volts / drain
     load = 1.0 / (gm / gain - 1.0 / ro)
     return {"i_f": i_f, "w_um": width_um, "l_um": length_um, "gm_us": gm * 1e6,
             "gm_over_id": gm / drain, "ro_kohm": ro * 1e-3, "load_kohm": load * 1e-3,
             "is_sq_na": sheet * 1e9}
+
+
+def predicted_gain(n, mobility, early_volts, cox, phi_t, width_um, length_um, drain, load):
+    """Differential gain gm (R || ro) of a pair of given size, current and load."""
+    sheet = specific_current_per_square(mobility, n, cox, phi_t)
+    i_f = drain / (sheet * width_um / length_um)
+    gm = float(gm_over_id(i_f, n, phi_t)) * drain
+    ro = early_volts / drain
+    return gm * load * ro / (load + ro)
 
 
 # ------------------------------------------------------------------------------
@@ -222,36 +246,47 @@ def run_drain_sweeps(folder, vg):
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
-def main():
+def fit_device(folder):
+    """n, mobility, Cox and the Early voltage at the pair's length, from sweeps at tt."""
     phi_t = thermal_voltage()
+    toxe, vg, drain = run_sweeps(folder)
+    n, specific = fit_slope_and_specific_current(vg, drain, phi_t)
+    cox = EPS_OX / toxe
+    sheet = specific / SWEEP_RATIO
+    mobility = 2.0 * sheet / (cox * n * phi_t ** 2)
+
+    # drain sweeps at the pair's inversion level
+    vg_pair = float(np.interp(I_F_PAIR * specific, drain, vg))
+    vds, currents = run_drain_sweeps(folder, vg_pair)
+    early = [early_voltage(vds, current) for current in currents]
+    intercept, slope = fit_early_affine(SWEEP_LENGTHS_UM, early)
+    return {"phi_t": phi_t, "n": n, "mobility": mobility, "cox": cox, "sheet": sheet,
+            "early": early, "early_intercept": intercept, "early_slope": slope,
+            "early_pair": early_at(L_MAX_UM, intercept, slope)}
+
+
+def main():
     try:
         with tempfile.TemporaryDirectory(prefix="acm_") as folder:
-            toxe, vg, drain = run_sweeps(folder)
-            n, specific = fit_slope_and_specific_current(vg, drain, phi_t)
-            cox = EPS_OX / toxe
-            sheet = specific / SWEEP_RATIO
-            mobility = 2.0 * sheet / (cox * n * phi_t ** 2)
-
-            # drain sweeps at the pair's inversion level
-            vg_pair = float(np.interp(I_F_PAIR * specific, drain, vg))
-            vds, currents = run_drain_sweeps(folder, vg_pair)
-            early = [early_voltage(vds, current) for current in currents]
-            early_per_um = fit_early_per_length(SWEEP_LENGTHS_UM, early)
+            device = fit_device(folder)
     except (MeasureError, OSError, subprocess.SubprocessError) as problem:
         print(f"acm: {problem}", file=sys.stderr)
         return 1
 
     best = best_inversion()
-    sizes = size_pair(n, mobility, early_per_um, cox, phi_t)
+    sizes = size_pair(device["n"], device["mobility"], device["early_pair"], device["cox"],
+                      device["phi_t"])
     print("# nfet_01v8 at tt, 27 C, VSB = 0, VDS = 0.9 V")
-    print(f"n               = {n:.4f}")
-    print(f"mobility_cm2    = {mobility * 1e4:.2f}")
-    print(f"cox_ff_um2      = {cox * 1e3:.3f}")
-    print(f"is_sq_na        = {sheet * 1e9:.2f}")
-    for length, volts in zip(SWEEP_LENGTHS_UM, early):
+    print(f"n               = {device['n']:.4f}")
+    print(f"mobility_cm2    = {device['mobility'] * 1e4:.2f}")
+    print(f"cox_ff_um2      = {device['cox'] * 1e3:.3f}")
+    print(f"is_sq_na        = {device['sheet'] * 1e9:.2f}")
+    for length, volts in zip(SWEEP_LENGTHS_UM, device["early"]):
         label = f"early_v_l{length:g}"
         print(f"{label:<15} = {volts:.3f}")
-    print(f"early_v_per_um  = {early_per_um:.3f}")
+    print(f"early_v_at_0um  = {device['early_intercept']:.3f}")
+    print(f"early_v_per_um  = {device['early_slope']:.3f}")
+    print(f"early_v_pair    = {device['early_pair']:.3f}")
     print(f"best_i_f        = {best:.3f}")
     print("# pair, per side")
     for name, value in sizes.items():
