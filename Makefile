@@ -10,9 +10,9 @@ export PYTHONPATH := $(CURDIR)/python
 CELLS     := sample_switch cdac_array gain_switch cdac_driver preamp strongarm_latch bias_mirror
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic layout logic-sim dc8 crossings test check clean
+.PHONY: all netlists logic layout extraction logic-sim dc8 crossings test check clean
 
-all: netlists logic layout
+all: netlists logic layout extraction
 
 # ------------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -38,6 +38,16 @@ build/layout/cdac_array.gds: layout/cdac_array.tcl layout/cdac_array.place
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cdac_array.tcl < /dev/null > build/layout/magic.log 2>&1 \
 	    || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "no GDS written, see build/layout/magic.log"; exit 1; }
+
+# The top-level benches load both sides with one MIM instance per capacitor
+# group and Magic's coupling capacitors, because 625 unit instances a side
+# slow every converter transient by about a third.
+extraction: build/extracted/cdac_array_reduced.spice
+
+build/extracted/cdac_array_reduced.spice: build/layout/cdac_array.gds build/netlist/cdac_array.spice \
+                                          layout/reduce_extraction.py
+	signoff extract signoff/cdac_array.toml cdac_array
+	$(PYTHON) layout/reduce_extraction.py build/extracted/cdac_array.spice $@
 
 # ------------------------------------------------------------------------------
 # SAR logic: Yosys to sky130_fd_sc_hd, then transistor-level SPICE

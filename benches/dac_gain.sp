@@ -157,15 +157,13 @@ xcmp  top_p top_n vss0 dec vdd 0  comparator
 * ------------------------------------------------------------------------------
 * Capacitance check on a spare array
 * ------------------------------------------------------------------------------
-* The top plate sits on a 0 V source whose charge is integrated while the 256 Cu
-* bottom plate, the 1 Cu bottom plate and all other switching plates (trim code
-* 100) step by vref in turn, with 20 ns ramps so that the integral is exact.
-vck8  sck8  0  pwl(0 0 12800n 0 12820n {vref})
-vck0  sck0  0  pwl(0 0 12900n 0 12920n {vref})
-vckr  sckr  0  pwl(0 0 13000n 0 13020n {vref})
-rck8  sck8  ck8  10
-rck0  sck0  ck0  10
-rckr  sckr  ckr  10
+* The top plate sits on a 0 V source, and an AC run drives the 256 Cu bottom
+* plate, the 1 Cu bottom plate and all other switching plates (trim code 100)
+* in turn. A charge integral over a step in the long transient read the 1 Cu
+* plate up to 1.2 % high from its time points, so AC is used instead.
+vck8  ck8  0  dc 0 ac 0
+vck0  ck0  0  dc 0 ac 0
+vckr  ckr  0  dc 0 ac 0
 vtop  cktop 0  0
 xcheck cktop ck8 ckr ckr ckr ckr ckr ckr ckr ck0 ckr
 + ckr vss0 vss0 ckr vss0 vss0 ckr ckr 0  cdac_array
@@ -174,7 +172,7 @@ xcheck cktop ck8 ckr ckr ckr ckr ckr ckr ckr ck0 ckr
 
 .control
 set num_threads=1
-tran 0.2n 13100n 0 2n
+tran 0.2n 12800n 0 2n
 
 * held differential top-plate voltage per trim code
 let vd = v(top_p) - v(top_n)
@@ -211,20 +209,32 @@ let step_err_50ns_lsb = max(settle_000, max(settle_100, settle_111))/lsb
 * DAC weight b and the fixed capacitance it implies, trim code 100
 let dac_weight = (v5_100 - v4_100)/(896*lsb)
 
-* spare-array charges
-meas tran q8 integ i(vtop) from=12790n to=12890n
-meas tran q0 integ i(vtop) from=12890n to=12990n
-meas tran qr integ i(vtop) from=12990n to=13090n
-let c256_over_c1 = q8/q0
-let cu_ff = abs(q0)/vref_held*1e15
-let ct_pf = abs(q8 + q0 + qr)/vref_held*1e12
-let cfixed_ff = ct_pf*1000*(1/dac_weight - 1)
-
 print gain_err_000_pct
 print gain_err_100_pct
 print gain_err_111_pct
 print step_err_50ns_lsb
 print dac_weight
+set weight = "$&dac_weight"
+
+* spare-array capacitances at 1 MHz, carried across plots as variables
+alter @vck8[acmag] = 1
+ac lin 1 1e6 1e6
+let c8 = imag(i(vtop))/(2*pi*1e6)
+set cap8 = "$&c8"
+alter @vck8[acmag] = 0
+alter @vck0[acmag] = 1
+ac lin 1 1e6 1e6
+let c0 = imag(i(vtop))/(2*pi*1e6)
+set cap0 = "$&c0"
+alter @vck0[acmag] = 0
+alter @vckr[acmag] = 1
+ac lin 1 1e6 1e6
+let cr = imag(i(vtop))/(2*pi*1e6)
+let c256_over_c1 = $cap8/$cap0
+let cu_ff = abs($cap0)*1e15
+let ct_pf = abs($cap8 + $cap0 + cr)*1e12
+let cfixed_ff = ct_pf*1000*(1/$weight - 1)
+
 print cfixed_ff
 print c256_over_c1
 print cu_ff

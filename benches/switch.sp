@@ -24,6 +24,22 @@ rsamp2  samp_src  samp_hold  500
 xhold   hold_in  top_hold  samp_hold  vdd 0  sample_switch
 xplate  top_hold  0  sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=512 m=512
 
+* ------------------------------------------------------------------------------
+* Hold high: sample 1.70 V, then hold a whole conversion
+* ------------------------------------------------------------------------------
+* One plate sees its input fall to 0.50 V, the other sees it stay at 1.70 V, so
+* the post script can take the worse of the two ends of the input range.
+vhigh1  high1_src  0  pwl(0 1.70 1.05u 1.70 1.15u 0.50)
+rhigh1  high1_src  high1_in  1k
+vhigh2  high2_src  0  dc 1.70
+rhigh2  high2_src  high2_in  1k
+rsamp3  samp_src  samp_high1  500
+rsamp4  samp_src  samp_high2  500
+xhigh1  high1_in  top_high1  samp_high1  vdd 0  sample_switch
+xhigh2  high2_in  top_high2  samp_high2  vdd 0  sample_switch
+xplate1 top_high1  0  sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=512 m=512
+xplate2 top_high2  0  sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=512 m=512
+
 * reference level for the LSB, loaded so that it has a DC path
 vrefs   vrs  0  {vref}
 rrefs   vrs  0  100k
@@ -40,5 +56,6 @@ wrdata switch_ron.txt v(ron_in) v(ron_out) i(vsense)
 
 tran 0.5n 5.3u
 wrdata switch_hold.txt v(samp_hold) v(top_hold) v(vrs)
+wrdata switch_high.txt v(samp_high1) v(top_high1) v(top_high2) v(vrs)
 .endc
 .end

@@ -43,6 +43,53 @@ plain ngspice were exploration decks outside the project.
    Note that the first correction went the wrong way, because a positive
    residual means over-compensation.
 
+1.4 Leak from a high top plate
+   At ff_1v89_70c with vdd at 1.71 V, a top plate sampled at 1.70 V fell by
+   32 LSB over a conversion (switch bench, row switch_droop_high, first-cut
+   switch), and dac_gain at that crossing read a step error of 0.95 LSB 50 ns
+   after a move. The top-side PMOS of the T-switch had its gate at vdd, only
+   10 mV above its source, while the diode of note 1.1 held its drain near
+   0.4 V, so it leaked about 1 uA. The switch_droop row holds the plate at
+   1.10 V, the case that the T-switch protects, and missed it. No length of a
+   low-threshold PMOS that keeps Ron under 1.6 kOhm brings the leak down to the
+   1.3 nA that 0.1 LSB allows, and a regular-threshold PMOS has the dead band
+   of DR2. Fix: in hold the middle node is pulled to vdd, and the top-side
+   PMOS's gate (pg) is pulled to vdd and then kicked about 0.43 V above it at
+   ff, 70 C, 1.71 V (0.46 to 0.51 V at 1.89 V). Most of the kick is the
+   channel charge that the pull-up releases when it turns off (0.36 V), and
+   a 1 x 1 um MIM capacitor adds the rest. The switch bench at ff_1v89_70c
+   with vdd 1.71 V then gives 0.0004 LSB for row switch_droop_high, and
+   dac_gain at that crossing gives a step error of 0.003 LSB.
+
+1.5 Building the gate boost
+   Six attempts failed before the boost held, all seen in plain ngspice
+   decks of the switch with 512 Cu at ff, 70 C.
+
+   - An NMOS pre-charge brought pg only to vdd less a threshold, about
+     1.1 V, so the PMOS stayed on until the kick 14 ns later and the plate
+     followed the disturbed middle node by 5 mV. The gain units start to
+     drive 4 ns after opening, so the switch must open at once. Fix: a
+     high-threshold PMOS pulls pg to vdd within 0.7 ns.
+   - With its well at vdd, that pull-up's drain junction was forward-biased
+     by the kick and leaked 5.7 nA. Fix: its well (vb) follows the higher of
+     vdd and pg through a low-threshold PMOS.
+   - The floating well was lifted to 2.37 V through the pull-up's drain
+     junction while the pull-up's gate sat at 0 V. Fix: a clamp holds vb at
+     vdd until the kick.
+   - The middle node, pulled to vdd after pg was released, coupled through
+     the PMOS's gate overlap, so the boost depended on the input. Fix: two
+     gate delays, so that the middle node is at vdd before the pull-up lets
+     go.
+   - The stack node of the NAND behind MP1 floated 0.12 V below vss for 1 us,
+     which put 2.01 V across an off NMOS at 1.89 V. Fix: a narrow bottom
+     NMOS.
+   - With a 4 um pull-up the top plate's charge injection rose 0.40 mV more
+     between inputs of 0.575 and 1.625 V than with the first cut at ff, 70 C,
+     1.89 V, which moved dac_gain's residual at ff_1v89_70c from -0.095 % to
+     -0.138 %. Fix: an 8 um pull-up, whose faster edge cuts the excess to
+     0.24 mV and the residual to -0.122 %. The gain units still have to be
+     sized again for this switch.
+
 2. Capacitor DAC
 ----------------
 
@@ -92,6 +139,17 @@ plain ngspice were exploration decks outside the project.
    plate directly to the kit's rules (capm at least 1.0 um), and Magic
    extracts each piece as sky130_fd_pr__cap_mim_m3_1. The sizing script
    stops on a filler under 1.0 um.
+
+2.6 Charge integral of the spare array
+   dac_gain read c256_over_c1 = 251.71 on the extracted array at
+   tt_1v80_27c, while the array bench read 254.157 from an AC run. A plain
+   ngspice deck with the same extraction read the 1 Cu plate within 0.04 %
+   of AC when its step came early in a short transient, and 0.4 % low when
+   the step came at 12.9 us of a transient with a 2 ns step limit, as in
+   dac_gain. The integral of the top-plate current over a 20 ns ramp depends
+   on where the time points fall. Fix: the spare array of dac_gain is
+   measured by three AC runs after the transient, and reads 254.16 (dac_gain
+   at tt_1v80_27c).
 
 3. Comparator and bias
 ----------------------

@@ -21,7 +21,7 @@ CAPM_MIN_UM  = 1.0
 
 # Worth of each gain unit in Cu at tt. It is set from dac_gain and is the only
 # number to change when the gain units are sized again.
-GAIN_UNIT_CU = 1.588
+GAIN_UNIT_CU = 2.062
 
 TRIM_UM = {"2": 2.42, "1": 1.67, "0": 1.14}
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from weilo.measure import MeasureError
-from weilo.post_switch import droop_lsb, ron_max
+from weilo.post_switch import droop_high_lsb, droop_lsb, ron_max
 
 
 def write(path, names, columns):
@@ -111,3 +111,71 @@ def test_droop_garbled(tmp_path):
     path.write_text(" time v(samp_hold) v(top_hold) v(vrs)\n 0 1.7 1.1 1.2\n 1e-6 x 1.1 1.2\n 2e-6 0 1.1 1.2\n")
     with pytest.raises(MeasureError):
         droop_lsb(path)
+
+
+# ------------------------------------------------------------------------------
+# Droop of a high plate over a whole conversion
+# ------------------------------------------------------------------------------
+HIGH_NAMES = ["time", "v(samp_high1)", "v(top_high1)", "v(top_high2)", "v(vrs)"]
+
+
+def high_file(path, slope_low_input, slope_high_input, vref=1.2, stop=5.3e-6):
+    t = np.linspace(0, stop, 5301)
+    samp = np.where(t < 1e-6, 1.71, 0.0)
+    held = np.clip(t - 1e-6, 0, None)
+    write(path, HIGH_NAMES, [t, samp, 1.70 + slope_low_input * held,
+                             1.70 + slope_high_input * held, np.full_like(t, vref)])
+
+
+def test_droop_high_known(tmp_path):
+    # -55.8 V/s over 4.2 us is 0.234 mV, 0.1 LSB of 2.34 mV
+    path = tmp_path / "high.txt"
+    high_file(path, -55.8, 0.0)
+    assert droop_high_lsb(path) == pytest.approx(0.1, rel=2e-3)
+
+
+@pytest.mark.parametrize("slopes, expected", [((-111.6, -27.9), 0.2), ((-27.9, -111.6), 0.2),
+                                              ((27.9, -111.6), 0.2), ((-111.6, 27.9), 0.2)])
+def test_droop_high_takes_worse_plate(tmp_path, slopes, expected):
+    path = tmp_path / "high.txt"
+    high_file(path, *slopes)
+    assert droop_high_lsb(path) == pytest.approx(expected, rel=2e-3)
+
+
+def test_droop_high_window_is_whole_conversion(tmp_path):
+    # a 1 mV step 100 ns after opening counts, because the window opens at 50 ns
+    path = tmp_path / "high.txt"
+    t = np.linspace(0, 5.3e-6, 5301)
+    samp = np.where(t < 1e-6, 1.71, 0.0)
+    top = np.where(t < 1.1e-6, 1.70, 1.699)
+    write(path, HIGH_NAMES, [t, samp, top, np.full_like(t, 1.70), np.full_like(t, 1.2)])
+    assert droop_high_lsb(path) == pytest.approx(1e-3 / (2.4 / 1024), rel=2e-3)
+
+
+def test_droop_high_run_too_short(tmp_path):
+    path = tmp_path / "high.txt"
+    high_file(path, -10.0, 0.0, stop=5.1e-6)
+    with pytest.raises(MeasureError):
+        droop_high_lsb(path)
+
+
+def test_droop_high_missing_plate(tmp_path):
+    path = tmp_path / "high.txt"
+    t = np.linspace(0, 5.3e-6, 101)
+    write(path, ["time", "v(samp_high1)", "v(top_high1)", "v(vrs)"],
+          [t, np.where(t < 1e-6, 1.71, 0.0), np.full_like(t, 1.7), np.full_like(t, 1.2)])
+    with pytest.raises(MeasureError):
+        droop_high_lsb(path)
+
+
+def test_droop_high_garbled(tmp_path, garble):
+    path = tmp_path / "high.txt"
+    high_file(path, -10.0, 0.0)
+    garble(path, 2000)
+    with pytest.raises(MeasureError):
+        droop_high_lsb(path)
+
+
+def test_droop_high_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        droop_high_lsb(tmp_path / "absent.txt")
