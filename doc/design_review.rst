@@ -177,7 +177,19 @@ at the crossing of fast and hot with low supply. Its findings are listed below.
      - Severity
      - Fix
      - Covered by
-R1_PLACEHOLDER
+   * - R1
+     - At ff_1v89_70c with vdd at 1.71 V a top plate held near 1.70 V leaked
+       about 1 uA through the T-switch's top-side PMOS, whose gate was only
+       10 mV above its source while the middle node sat near 0.4 V. dac_gain
+       read a step error of 0.95 LSB, and the switch_droop row, which holds
+       the plate at 1.10 V, missed it.
+     - serious
+     - In hold the middle node is pulled to vdd and the top-side PMOS's gate
+       is kicked about 0.43 V above vdd by a boost inside the switch cell.
+       A new row holds a plate at 1.70 V over a whole conversion, with the
+       input at 0.50 and at 1.70 V.
+     - switch_droop_high row (switch at ff_1v89_70c, vdd 1.71 V), dac_gain
+       and dc8 at that crossing
    * - R2
      - cmp_noise added an assumed 1.0 mV rms for the latch, so part of the
        comparator_noise figure came from no simulation.
@@ -218,9 +230,9 @@ R1_PLACEHOLDER
 ----------------------------
 
 The drawn array, the model and the logic flow were reviewed with small Magic
-runs of test geometry before the array was drawn. The findings that this
-release covers are listed below. D3 and D5 concern the logic bench and the
-model, which are not built yet.
+runs of test geometry before the array was drawn. Its findings are listed
+below. D3 and D5 concern the logic bench and the model, which are not built
+yet, and stand in signoff/pending until they are.
 
 .. list-table::
    :header-rows: 1
@@ -247,6 +259,15 @@ model, which are not built yet.
        top plate's capacitance to ground for the model and for the gain
        units' sizing.
      - array bench, top_ground_ff (76.3 fF at every corner)
+   * - D3
+     - No check covers the trim gating. trim_msb[0] gating the Cu/4
+       capacitor moves every code below 512 by 0.375 LSB at trim code 100,
+       and every bench of this release still passes.
+     - serious
+     - The logic bench will check each trim output against its own pin and
+       its own side's bit at every trial for all 64 codes, with the trims
+       weighed in its ideal DAC, and such a slip becomes the logic fault.
+     - not built yet: logic_reset and fault_logic in signoff/pending
    * - D4
      - A strap crossing a bottom-plate wire adds about 0.2 fF, so it cannot
        serve as the layout fault.
@@ -254,6 +275,13 @@ model, which are not built yet.
      - The planted fault puts one unit of the 128 Cu capacitor on the 64 Cu
        net.
      - fault array_miswired_unit, caught by array_dnl (1.94 to 1.98 LSB)
+   * - D5
+     - A capacitor slip in the array's schematic cannot move a model figure,
+       because LVS stops it before the model reads the extraction.
+     - minor
+     - The circuit fault that must move a model figure goes into a block
+       that feeds the model, such as the preamplifier.
+     - not built yet: fault_model_block in signoff/pending
    * - D6
      - The extracted array adds about 1,250 MIM instances and their inner
        nodes to every top-level run.

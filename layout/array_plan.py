@@ -19,9 +19,15 @@ HALF_SPAN    = 11           # active slots run from -11 to 11 in x and y
 GRID_UM      = 0.005
 CAPM_MIN_UM  = 1.0
 
-# Worth of each gain unit in Cu at tt. It is set from dac_gain and is the only
-# number to change when the gain units are sized again.
-GAIN_UNIT_CU = 2.062
+# Worth of each gain unit in Cu at tt, MIM pieces and metal plate together. It
+# is set from dac_gain and is the only number to change when the gain units are
+# sized again.
+GAIN_UNIT_CU = 2.092
+
+# Capacitance of each metal plate from top to its g net in Magic's extraction.
+# The plate does not follow the MIM corner, so it is drawn outside the grid and
+# only the rest of the gain unit is made of MIM pieces.
+GAIN_METAL_FF = 50.6
 
 TRIM_UM = {"2": 2.42, "1": 1.67, "0": 1.14}
 
@@ -48,11 +54,14 @@ def square_for(target_ff):
 def pieces():
     """Return {net: [(side_um, count), ...]} for every active piece."""
     unit_ff = cap_ff(UNIT_UM, UNIT_UM)
-    gain_count = 2 * math.ceil(GAIN_UNIT_CU / 2)
-    gain_side = square_for(GAIN_UNIT_CU * unit_ff / gain_count)
+    mim_cu = GAIN_UNIT_CU - GAIN_METAL_FF / unit_ff
+    gain_count = 2 * math.ceil(mim_cu / 2)
+    gain_side = square_for(mim_cu * unit_ff / gain_count)
     if gain_side > UNIT_UM:
         sys.exit("gain piece larger than a unit")
-    gain_ff = gain_count * cap_ff(gain_side, gain_side)
+    if gain_side < CAPM_MIN_UM:
+        sys.exit(f"gain piece of {gain_side:.3f} um is under the kit's minimum capm")
+    gain_ff = gain_count * cap_ff(gain_side, gain_side) + GAIN_METAL_FF
     trim_ff = cap_ff(TRIM_UM["2"], TRIM_UM["2"])
 
     table = {}
@@ -210,6 +219,8 @@ def write_schematic(table):
             x_position += 160
     text.append("T {mult carries the unit count into the kit's mismatch term, which the symbol does not write.} "
                 "-200 -120 0 0 0.25 0.25 {}")
+    text.append(f"T {{g8 and g7 each also get {GAIN_METAL_FF:g} fF to top from a metal plate, which is wiring "
+                f"and not drawn here.}} -200 -90 0 0 0.25 0.25 {{}}")
     SCHEMATIC_FILE.write_text("\n".join(text) + "\n")
 
 
@@ -221,13 +232,17 @@ def main():
     write_schematic(table)
 
     unit_ff = cap_ff(UNIT_UM, UNIT_UM)
+    metal_cu = GAIN_METAL_FF / unit_ff
     for net, groups in table.items():
         worth = sum(count * cap_ff(side, side) for side, count in groups) / unit_ff
         sizes = ", ".join(f"{count} x {side:.3f} um" for side, count in groups)
+        if net.startswith("g"):
+            worth += metal_cu
+            sizes += f", metal plate of {metal_cu:.4f} Cu"
         print(f"{net:5s} {worth:9.4f} Cu   {sizes}")
     for bit, weight in (("8", 256), ("7", 128)):
         total = sum(sum(count * cap_ff(side, side) for side, count in table[net])
-                    for net in ("b" + bit, "g" + bit, f"t{bit}_2")) / unit_ff
+                    for net in ("b" + bit, "g" + bit, f"t{bit}_2")) / unit_ff + metal_cu
         print(f"b{bit} + g{bit} + t{bit}_2 = {total:.4f} Cu (target {weight})")
 
 

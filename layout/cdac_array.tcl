@@ -22,6 +22,10 @@ set via_x       -3.16
 set bus_first   -96.0
 set bus_pitch    1.2
 set bus_half     0.3
+set metal_width  18.4
+set metal_height 16.4
+set metal_rim    1.0
+set metal_gap    2.0
 
 set port_order {top b8 b7 b6 b5 b4 b3 b2 b1 b0 bt t8_2 t8_1 t8_0 t7_2 t7_1 t7_0 g8 g7 vss}
 set bus_order {vss b8 b7 b6 b5 b4 b3 b2 b1 b0 bt g8 g7 t8_2 t8_1 t8_0 t7_2 t7_1 t7_0}
@@ -158,6 +162,59 @@ rect via4 0.11 [expr {$bar_low + 0.21}] 1.29 [expr {$bar_low + 1.39}]
 box values [um 0.0] [um [expr {$bar_low + 0.1}]] [um 1.4] [um [expr {$bar_low + 1.5}]]
 label top c m4
 port make 1
+
+# ------------------------------------------------------------------------------
+# Gain-unit metal plates above the bar
+# ------------------------------------------------------------------------------
+# The met4 top plate lies between a met3 and a met5 plate on the g net, both
+# larger on every side, so that it sees only its gain unit. The plates sit
+# clear of every capm because their capacitance must not follow the MIM corner.
+set plate_base  [expr {$bus_high + 0.45}]
+set shield_low  [expr {$bar_low + 3.2}]
+set inner_low   [expr {$shield_low + $metal_rim}]
+set inner_high  [expr {$inner_low + $metal_height}]
+set island_low  [expr {$inner_high + 0.5}]
+set island_high [expr {$island_low + 1.4}]
+set plate_high  [expr {$island_high + 0.3}]
+
+proc metal_plate {x0} {
+    global metal_width metal_rim plate_base shield_low inner_low inner_high
+    global island_low island_high plate_high bar_low
+    set x1 [expr {$x0 + $metal_width}]
+    set left [expr {$x0 + $metal_rim}]
+    set right [expr {$x1 - $metal_rim}]
+    set middle [expr {($x0 + $x1) / 2}]
+
+    # g plates and the via stack that joins them
+    rect m3 $x0 $plate_base $x1 $plate_high
+    rect m5 $x0 $shield_low $x1 $plate_high
+    rect m4 $left $island_low $right $island_high
+    rect via3 [expr {$left + 0.3}] [expr {$island_low + 0.5}] \
+        [expr {$middle - 0.5}] [expr {$island_high - 0.5}]
+    rect via4 [expr {$middle + 0.5}] [expr {$island_low + 0.11}] \
+        [expr {$right - 0.3}] [expr {$island_high - 0.11}]
+
+    # top plate, fed from the bar
+    rect m4 $left $inner_low $right $inner_high
+    rect m4 [expr {$middle - 0.7}] $plate_base [expr {$middle + 0.7}] $inner_low
+    rect via4 [expr {$middle - 0.59}] [expr {$bar_low + 0.15}] \
+        [expr {$middle + 0.59}] [expr {$bar_low + 1.33}]
+}
+
+set g8_x [expr {-$active * $pitch + 2.5}]
+set g7_x [expr {$g8_x + $metal_width + $metal_gap}]
+metal_plate $g8_x
+metal_plate $g7_x
+
+# g8 leaves its bus along the bar and g7 above the g8 plate, so the routes never cross
+rect m3 [expr {$bus_x(g8) - $bus_half}] $bus_high [expr {$bus_x(g8) + $bus_half}] \
+    [expr {$plate_base + 0.6}]
+rect m3 [expr {$bus_x(g8) - $bus_half}] $plate_base $g8_x [expr {$plate_base + 0.6}]
+set route_low [expr {$plate_high + 0.4}]
+rect m3 [expr {$bus_x(g7) - $bus_half}] $bus_high [expr {$bus_x(g7) + $bus_half}] \
+    [expr {$route_low + 0.6}]
+rect m3 [expr {$bus_x(g7) - $bus_half}] $route_low [expr {$g7_x + 1.0}] [expr {$route_low + 0.6}]
+rect m3 $g7_x $plate_high [expr {$g7_x + 1.0}] $route_low
 
 # ------------------------------------------------------------------------------
 # Output
