@@ -151,6 +151,28 @@ plain ngspice were exploration decks outside the project.
    measured by three AC runs after the transient, and reads 254.16 (dac_gain
    at tt_1v80_27c).
 
+2.7 Residual gain error spread over the capacitor corners
+   With the boosted switch and the extracted array, and gain units of MIM
+   alone, dac_gain read a residual at trim code 100 of -0.178 % at tt,
+   -0.050 % at ss and -0.320 % at ff (gain units of 1.588 Cu), and
+   +0.018 %, +0.153 % and -0.133 % once they were enlarged to 2.062 Cu. The
+   spread of 0.27 to 0.29 % between ss and ff exceeds the 0.2 % window of
+   row dac_residual_gain, so no size of MIM gain units meets it at every
+   corner. The gain units scale with the capacitor corner, as the whole
+   array does, while about 220 fF of the effective fixed capacitance (the
+   switch and its charge injection, the preamplifier and the array's top
+   plate wiring) does not, and its share of Ct grows as Ct falls. A switch
+   whose top-side gate was cut to 65 % and input-side gate widened to 160 %
+   narrowed the spread only to 0.260 % (dac_gain at the three corners) and
+   raised Ron at ss_1v71_0c to 1455 Ohm, so it was not kept. Fix: each
+   gain unit gets a metal part that does not scale with the corner, a
+   16.4 um met4 plate on the top net between met3 and met5 plates of its
+   own net, placed outside the MIM grid, which extracts to 50.6 fF. The
+   MIM part supplies the rest of the gain unit's 2.092 Cu. dac_gain then
+   reads +0.000 %, +0.076 % and -0.078 % at tt, ss and ff. The metal part
+   also moves the 128 Cu capacitor's weight by about 0.1 LSB at ss and ff,
+   and the array bench reads array.dnl_lsb of 0.025, 0.092 and 0.136 LSB.
+
 3. Comparator and bias
 ----------------------
 
@@ -282,3 +304,115 @@ plain ngspice were exploration decks outside the project.
    about 30 s a sample. The crossing is interpolated within a step, and 1 mV
    steps move it by less than 0.01 uV, so the bench sweeps +-80 mV in 1 mV
    steps.
+
+5.6 Run time with the extracted array
+   With Magic's flat extraction of the drawn array on both sides (625 MIM
+   instances a side and 210 coupling capacitors), dc8 took 24.5 minutes at
+   tt_1v80_27c and 24.7 minutes at ss_1v71_0c (`signoff sim`, first-cut
+   switch and gain units, elapsed time on one core while two other runs
+   shared the machine), against 18.4 and 19.3 minutes with the schematic
+   array. dac_gain took 3.0 minutes with the flat extraction and 2.8 minutes
+   with one instance a capacitor group, so the units themselves cost little,
+   and most of the rise comes with the coupling capacitors, which stay. The
+   converter benches load the group-merged extraction
+   (layout/reduce_extraction.py, which checks every net pair's area and
+   perimeter against Magic's), while the array's own sign-off runs on the
+   flat one.
+
+6. Crossing runs
+----------------
+
+The shortest bench of each block was run once at the crossings of the
+specification's ranges with `make crossings` (`signoff run
+crossings/crossings.toml`, schematic blocks with the drawn array's
+extraction, no mismatch), after the gain units were sized on the extracted
+array. Every row held at every crossing, and the run ended in SIGNOFF PASS.
+The figures are given below, with the specification's or the architecture's
+limit for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure (limit)
+     - ss, 1.71 V, 0 C
+     - ff, 1.71 V, 70 C
+     - tt, 1.80 V, 0 C
+     - tt, 1.80 V, 70 C
+     - ss, 1.71 V, 0 C, passives low
+     - ff, 1.89 V, 70 C, passives high
+   * - startup.settle_us (10)
+     - 0.538
+     - 0.351
+     - 0.390
+     - 0.354
+     - 0.469
+     - 0.350
+   * - cmp_noise.noise_mv (0.5, estimate)
+     - 0.304
+     - 0.375
+     - 0.321
+     - 0.352
+     - 0.341
+     - 0.333
+   * - cmp_speed.decision_ns (100)
+     - 0.533
+     - 0.381
+     - 0.388
+     - 0.402
+     - 0.570
+     - 0.298
+   * - cmp_speed.tail_margin_mv (at least 0)
+     - 61.6
+     - 53.1
+     - 63.0
+     - 42.6
+     - 27.0
+     - 59.4
+   * - cmp_offset.offset_abs_mv (0.47)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - switch.ron_max_ohm (1600)
+     - 1342
+     - 740
+     - 797
+     - 797
+     - 1342
+     - 608
+   * - switch.droop_lsb (0.1)
+     - 5.6e-5
+     - 6.1e-3
+     - 6.2e-5
+     - 2.9e-5
+     - 7.8e-5
+     - 9.5e-4
+   * - switch.droop_high_lsb (0.1)
+     - 1.7e-4
+     - 4.4e-4
+     - 1.6e-4
+     - 2.3e-4
+     - 2.5e-4
+     - 9.0e-5
+   * - dac_gain.gain_err_100_pct (-0.1 to 0.1)
+     - +0.077
+     - -0.095
+     - +0.011
+     - -0.009
+     - -0.010
+     - +0.027
+   * - dac_gain.step_err_50ns_lsb (0.1)
+     - 0.0064
+     - 0.0026
+     - 0.0026
+     - 0.0009
+     - 0.0017
+     - 0.0013
+
+The tail margin is least at the slow transistors with low resistors, where
+the constant-gm current is highest (27 mV). The residual gain error is
+closest to its budget at ff with the low supply (-0.095 %), because the
+switch's charge injection rises as its gate drive falls.
