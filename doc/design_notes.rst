@@ -90,6 +90,18 @@ plain ngspice were exploration decks outside the project.
      0.24 mV and the residual to -0.122 %. The gain units still have to be
      sized again for this switch.
 
+1.6 Voltages and currents of the boost
+   Plain ngspice decks of the switch with 512 Cu at ff, 70 C, 1.89 V gave
+   these figures for the boosted switch, and none of them is a fault that was
+   mended. The worst sustained oxide voltage is the boosted gate against a
+   plate at 0.5 V, 1.90 V at the kick and 1.82 V after 4.2 us. The drain of
+   the boosted node's pull-down cascode sits 2.40 V above the substrate, a
+   reverse-biased junction. Logic nodes of the phase logic overshoot to at
+   most 2.06 V for at most 1.2 ns an edge, against 1.95 V in the first cut.
+   With the middle node at vdd in hold, the input-side PMOS leaks up to
+   1.7 uA a switch into a low input at ff (5 nA at tt). The input is not
+   sampled then, so no code moves, but the source sees that current.
+
 2. Capacitor DAC
 ----------------
 

@@ -286,6 +286,11 @@ yet, and stand in signoff/pending until they are.
      - The extracted array adds about 1,250 MIM instances and their inner
        nodes to every top-level run.
      - minor
-     - The extracted array has 625 instances a side and no inner node. The
-       dc8 run time is to be measured again with it.
-     - not yet run: dc8 with the extracted array on both sides
+     - The flat extraction has 625 instances a side and no inner node. dc8
+       with it took 24.5 minutes at tt and 24.7 minutes at ss, against 18.4
+       and 19.3 with the schematic array, so the converter's benches load a
+       reduction with one instance for each capacitor group and all of
+       Magic's coupling capacitors, checked against Magic's areas and
+       perimeters. The array's own sign-off keeps the flat extraction.
+     - dc8 run times in design note 5.6 and in the README, tests of
+       layout/reduce_extraction.py
