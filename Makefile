@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)/python
 CELLS     := sample_switch cdac_array gain_switch cdac_driver preamp strongarm_latch bias_mirror
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic layout extraction logic-sim dc8 crossings test check clean
+.PHONY: all netlists logic layout extraction plots logic-sim dc8 crossings test check clean
 
 all: netlists logic layout extraction
 
@@ -72,6 +72,10 @@ logic-sim:
 # ------------------------------------------------------------------------------
 dc8: all
 	signoff sim $(SIGNOFF) dc8 --corner tt_1v80_27c
+
+# the layout picture of the README, made with KLayout's Python
+plots: build/layout/cdac_array.gds
+	$(PYTHON_EXE) layout/render_png.py $< doc/cdac_array.png
 
 # the crossing runs are recorded in doc/design_notes.rst, not run by CI
 crossings: all

@@ -219,11 +219,12 @@ at the crossing of fast and hot with low supply. Its findings are listed below.
      - dac_gain read 253.9 for the 256 Cu capacitor against the unit, where
        the instance sizes give 254.2, and the difference was not traced.
      - minor
-     - The array bench reads 254.16 on the schematic and on the extraction
-       at tt, so the capacitors are right. The spare array of dac_gain was
+     - The array bench read 254.16 on the schematic and on the first
+       layout's extraction at tt, so the capacitors are right. The spare array of dac_gain was
        measured by integrating its top-plate current over a step late in a
        long transient, which the time points bent by 0.3 to 1.2 %. It is
-       now measured by AC and reads 254.16 on the extraction.
+       now measured by AC and read 254.16 on that extraction. With the
+       gain units re-sized the sizes give 253.66, and dac_gain reads 253.62.
      - array bench (b8_over_b0), dac_gain (c256_over_c1) at tt_1v80_27c
 
 4. Review of the drawn array

@@ -92,7 +92,7 @@ The cell cdac_array holds the capacitors of one DAC side and nothing else, and i
 
 ![cdac_array](doc/cdac_array.png)
 
-The picture is the built GDS as KLayout draws it with the kit's layer properties.
+The picture is the built GDS as KLayout draws it with the kit's layer properties, made by `make plots` (`layout/render_png.py`).
 
 The 518 active pieces sit on a 23 x 23 grid of 7.5 um pitch inside one ring of dummy units, whose plates are both on vss. The pieces of each capacitor are listed in the table below, with their worth at tt from the kit model's area and perimeter terms.
 
