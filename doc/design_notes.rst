@@ -329,7 +329,11 @@ plain ngspice were exploration decks outside the project.
    converter benches load the group-merged extraction
    (layout/reduce_extraction.py, which checks every net pair's area and
    perimeter against Magic's), while the array's own sign-off runs on the
-   flat one.
+   flat one. In a CI run of `make check` with every core busy, dc8 on it took
+   23.3, 24.4 and 23.5 minutes at tt, ss and ff, and the whole check 25.1
+   minutes. The runs were measured under different loads, so the gain of
+   the reduction over the flat extraction is not known to better than a few
+   minutes.
 
 6. Crossing runs
 ----------------

@@ -292,6 +292,7 @@ yet, and stand in signoff/pending until they are.
        and 19.3 with the schematic array, so the converter's benches load a
        reduction with one instance for each capacitor group and all of
        Magic's coupling capacitors, checked against Magic's areas and
-       perimeters. The array's own sign-off keeps the flat extraction.
+       perimeters. The array's own sign-off keeps the flat extraction. In
+       CI dc8 then took 23.3 to 24.4 minutes and the whole check 25.1.
      - dc8 run times in design note 5.6 and in the README, tests of
        layout/reduce_extraction.py

@@ -80,11 +80,11 @@ The commands below cover normal use.
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges (not in CI, recorded in `doc/design_notes.rst`, section 6) |
 | `make check` | builds everything from source, runs the Python tests, `signoff run signoff/cdac_array.toml` and `signoff run signoff/weilo.toml` whole, and prints `signoff/pending` |
 
-`make check` is the test command that CI (`.ci/run`) calls. From a fresh clone with an empty HOME it took 33.7 minutes on 8 cores. The array's sign-off ended in SIGNOFF PASS and the converter's in SIGNOFF OPEN, with only the rows of `signoff/pending` open.
+`make check` is the test command that CI (`.ci/run`) calls. From a fresh clone with an empty HOME it took 25.1 minutes on 8 cores. The array's sign-off ended in SIGNOFF PASS and the converter's in SIGNOFF OPEN, with only the rows of `signoff/pending` open.
 
 ## 5. Run time of the top-level transient
 
-The dc8 transient simulates the whole macro for 46 us on one thread: 1,242 MOSFETs of synthesised logic and 1,195 analog MOSFETs, 1,040 of them in the 80 DAC driver units and 100 in the two sample switches, with the drawn array's extraction on both sides. It took 32.4 minutes at tt_1v80_27c, 32.7 at ss_1v71_0c and 31.7 at ff_1v89_70c in the CI run, side by side with the power bench and the mismatch samples on every core. Alone beside two other runs, dc8 with the flat extraction took 24.5 minutes at tt and 24.7 at ss, against 18.4 and 19.3 with the schematic array. The converter's benches therefore load the group-merged extraction of section 6. The dc8 and power benches carry a time limit of 60 minutes. The three agreement runs of the next release will add three more such transients, so CI is expected to take about 45 minutes then.
+The dc8 transient simulates the whole macro for 46 us on one thread: 1,242 MOSFETs of synthesised logic and 1,195 analog MOSFETs, 1,040 of them in the 80 DAC driver units and 100 in the two sample switches, with the drawn array's extraction on both sides. It took 23.3 minutes at tt_1v80_27c, 24.4 at ss_1v71_0c and 23.5 at ff_1v89_70c in the CI run, side by side with the power bench and the mismatch samples on every core. Beside two other runs, dc8 with the flat extraction took 24.5 minutes at tt and 24.7 at ss, against 18.4 and 19.3 with the schematic array. The converter's benches therefore load the group-merged extraction of section 6. The dc8 and power benches carry a time limit of 60 minutes. The three agreement runs of the next release will add three more such transients on the 8 cores, so CI is expected to pass 30 minutes then.
 
 ## 6. Drawn capacitor array
 
