@@ -246,7 +246,8 @@ plain ngspice were exploration decks outside the project.
    weighs it with sinc^2(f T), where T runs from the clock edge until the
    outputs' common mode has fallen by the threshold of a replica PMOS. This
    gives 0.71, 0.62 and 0.81 mV at the latch input with T of 90, 161 and
-   61 ps (cmp_noise at tt, ss and ff). Flicker noise of the 2/0.15 pair,
+   61 ps (cmp_noise at tt, ss and ff, first with the schematic array and
+   again in CI with the drawn array's extraction, equal to two digits). Flicker noise of the 2/0.15 pair,
    counted from 1 kHz, is close to half of that power. Referred through the preamplifier gain it adds 0.075 to
    0.10 mV, and the total is 0.33, 0.30 and 0.38 mV rms. The kT/C left on
    the integrating nodes by the reset devices, and noise during regeneration,

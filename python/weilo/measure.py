@@ -44,7 +44,7 @@ def read_wrdata(path, names):
     return columns
 
 
-def _check_series(t, y):
+def check_series(t, y):
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
     if t.ndim != 1 or t.shape != y.shape or t.size < 2:
@@ -61,7 +61,7 @@ def _check_series(t, y):
 # ------------------------------------------------------------------------------
 def settle_time(t, y, target, origin, band=0.05):
     """Last time y lies outside target*(1 +- band), counted from origin, never below 0."""
-    t, y = _check_series(t, y)
+    t, y = check_series(t, y)
     if target == 0 or not np.isfinite(target):
         raise MeasureError("settling target must be finite and non-zero")
     outside = np.abs(y - target) > band * abs(target)
@@ -75,7 +75,7 @@ def settle_time(t, y, target, origin, band=0.05):
 
 def crossing_time(t, y, level, rising, after=0.0):
     """First time after `after` that y crosses level in the given direction, interpolated."""
-    t, y = _check_series(t, y)
+    t, y = check_series(t, y)
     above = y > level
     if rising:
         edges = np.nonzero(~above[:-1] & above[1:])[0]
@@ -92,8 +92,8 @@ def crossing_time(t, y, level, rising, after=0.0):
 
 def mean_power(t, v, i, start, stop):
     """Mean of v*i between start and stop, trapezoidal."""
-    t, v = _check_series(t, v)
-    _, i = _check_series(t, i)
+    t, v = check_series(t, v)
+    _, i = check_series(t, i)
     if not (t[0] <= start < stop <= t[-1]):
         raise MeasureError(f"window {start:g} to {stop:g} lies outside {t[0]:g} to {t[-1]:g}")
     grid = np.union1d(t[(t > start) & (t < stop)], [start, stop])
@@ -103,7 +103,7 @@ def mean_power(t, v, i, start, stop):
 
 def sample_codes(t, strobe, bits, threshold):
     """Codes read at the middle of each high pulse of strobe; bits are MSB first."""
-    t, strobe = _check_series(t, strobe)
+    t, strobe = check_series(t, strobe)
     if not bits:
         raise MeasureError("no data bits")
     rises = []
@@ -123,7 +123,7 @@ def sample_codes(t, strobe, bits, threshold):
         middle = 0.5 * (rise + fall)
         code = 0
         for bit in bits:
-            _, bit = _check_series(t, bit)
+            _, bit = check_series(t, bit)
             code = 2 * code + int(np.interp(middle, t, bit) > threshold)
         codes.append(code)
     return codes
@@ -141,7 +141,7 @@ def max_code_error(codes, expected):
 # ------------------------------------------------------------------------------
 def integrate_psd(f, psd):
     """Root of the trapezoidal integral of a V^2/Hz density over frequency."""
-    f, psd = _check_series(f, psd)
+    f, psd = check_series(f, psd)
     if np.any(psd < 0):
         raise MeasureError("negative noise density")
     return float(np.sqrt(np.trapezoid(psd, f)))

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from weilo.measure import MeasureError, crossing_time, integrate_psd, read_wrdata
+from weilo.measure import MeasureError, check_series, crossing_time, integrate_psd, read_wrdata
 
 # the band must reach past the load pole, where the density has fallen away
 ROLLOFF = 1e-4
@@ -101,12 +101,7 @@ def windowed_noise(f, density, window):
     interpolated on a fine grid, because the weight's lobes are narrower than a
     log grid's steps, and the part above the last point is added as a white tail.
     """
-    f = np.asarray(f, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if f.ndim != 1 or f.shape != density.shape or f.size < 2:
-        raise MeasureError("frequency and density differ in shape or are too short")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(density))):
-        raise MeasureError("a density holds a value that is not finite")
+    f, density = check_series(f, density)
     if np.any(f <= 0) or np.any(np.diff(f) <= 0) or np.any(density <= 0):
         raise MeasureError("frequency or density is not positive and increasing")
     if not np.isfinite(window) or window <= 0:
