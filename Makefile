@@ -10,7 +10,8 @@ export PYTHONPATH := $(CURDIR)/python
 CELLS     := sample_switch cdac_array gain_switch cdac_driver preamp strongarm_latch bias_mirror
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic layout extraction plots logic-sim dc8 crossings test check clean
+.PHONY: all netlists logic layout extraction plots logic-sim logic-reset logic-flow dc8 crossings test \
+        check clean
 
 all: netlists logic layout extraction
 
@@ -66,6 +67,15 @@ logic-sim:
 	@mkdir -p build/logic_sim
 	iverilog -g2012 -o build/logic_sim/tb rtl/sar_logic.sv tests/tb_sar_logic.sv
 	vvp -n build/logic_sim/tb
+
+logic-reset:
+	@mkdir -p build/logic_reset
+	iverilog -g2012 -o build/logic_reset/tb rtl/sar_logic.sv tests/tb_sar_logic_reset.sv
+	vvp -n build/logic_reset/tb
+
+# stock OpenROAD flow under $(FLOW_HOME), work in build/logic_flow
+logic-flow:
+	flow/logic_flow.sh
 
 # ------------------------------------------------------------------------------
 # Runs

@@ -60,9 +60,22 @@ rsp   sgp  vinp 1k
 rsn   sgn  vinn 1k
 
 * ------------------------------------------------------------------------------
-* Macro, mid-scale trim codes, 10 fF on each output
+* Trim pins, mid-scale codes
 * ------------------------------------------------------------------------------
-xadc vinp vinn vref clk rst_n vdd 0 0 vdd 0 0
+.param trim_msb  = 4
+.param trim_msb1 = 4
+vtp2  trim_msb_2   0  {vdd*floor(trim_msb/4)}
+vtp1  trim_msb_1   0  {vdd*(floor(trim_msb/2) - 2*floor(trim_msb/4))}
+vtp0  trim_msb_0   0  {vdd*(trim_msb - 2*floor(trim_msb/2))}
+vtq2  trim_msb1_2  0  {vdd*floor(trim_msb1/4)}
+vtq1  trim_msb1_1  0  {vdd*(floor(trim_msb1/2) - 2*floor(trim_msb1/4))}
+vtq0  trim_msb1_0  0  {vdd*(trim_msb1 - 2*floor(trim_msb1/2))}
+
+* ------------------------------------------------------------------------------
+* Macro, 10 fF on each output
+* ------------------------------------------------------------------------------
+xadc vinp vinn vref clk rst_n trim_msb_2 trim_msb_1 trim_msb_0
++ trim_msb1_2 trim_msb1_1 trim_msb1_0
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd 0  weilo_adc
 cd9 d9 0 10f
 cd8 d8 0 10f

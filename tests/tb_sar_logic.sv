@@ -136,20 +136,25 @@ module tb_sar_logic;
     // Ramp at trim 100/100, four points an LSB from 8 LSB below to 8 LSB above
     // full scale, offset by LSB/8 from the thresholds. Then sparse inputs at
     // each pairing of trim codes 000 and 111, checked against the trimmed
-    // reference and for monotonic codes.
+    // reference and for monotonic codes. Last, every one of the 64 trim codes
+    // converts one input in each quarter of the range, so that the first two
+    // decisions take all four values on both sides while the gating is checked.
     localparam int RAMP_POINTS = 4 * 1040;
     localparam int TRIM_POINTS = 41;
 
     real point_vd [$];
     int  point_trim8 [$];
     int  point_trim7 [$];
+    int  point_sweep [$];
     int  next_point = 0;
+    int  sweep = 0;
 
     task automatic build_points();
         for (int m = 0; m < RAMP_POINTS; m++) begin
             point_vd.push_back((-520.0 + m / 4.0 + 0.125) * LSB);
             point_trim8.push_back(4);
             point_trim7.push_back(4);
+            point_sweep.push_back(0);
         end
         for (int trim8 = 0; trim8 <= 7; trim8 += 7)
             for (int trim7 = 0; trim7 <= 7; trim7 += 7)
@@ -157,6 +162,15 @@ module tb_sar_logic;
                     point_vd.push_back((-530.0 + 1060.0 * m / (TRIM_POINTS - 1) + 0.37) * LSB);
                     point_trim8.push_back(trim8);
                     point_trim7.push_back(trim7);
+                    point_sweep.push_back(0);
+                end
+        for (int trim8 = 0; trim8 < 8; trim8++)
+            for (int trim7 = 0; trim7 < 8; trim7++)
+                for (int m = 0; m < 4; m++) begin
+                    point_vd.push_back((-383.3 + 256.0 * m) * LSB);
+                    point_trim8.push_back(trim8);
+                    point_trim7.push_back(trim7);
+                    point_sweep.push_back(1);
                 end
     endtask
 
@@ -165,6 +179,7 @@ module tb_sar_logic;
             vd        = point_vd[next_point];
             trim_msb  = point_trim8[next_point];
             trim_msb1 = point_trim7[next_point];
+            sweep     = point_sweep[next_point];
             next_point++;
         end
     endtask
@@ -186,12 +201,14 @@ module tb_sar_logic;
     real pending_vd [$];
     int  pending_trim8 [$];
     int  pending_trim7 [$];
+    int  pending_sweep [$];
 
     always @(negedge samp)
         if (rst_n === 1'b1) begin
             pending_vd.push_back(vd);
             pending_trim8.push_back(trim_msb);
             pending_trim7.push_back(trim_msb1);
+            pending_sweep.push_back(sweep);
         end
 
     // a reset abandons the conversion in flight
@@ -199,14 +216,15 @@ module tb_sar_logic;
         pending_vd    = {};
         pending_trim8 = {};
         pending_trim7 = {};
+        pending_sweep = {};
         samp_cycles   = 0;
         strobes       = 0;
     end
 
     // codes of the ramp, DR1
     int ramp_codes [$];
-    int last_code [64];
-    bit coded [64];
+    int last_code [128];
+    bit coded [128];
 
     task automatic fail(input string message);
         failures++;
@@ -238,7 +256,7 @@ module tb_sar_logic;
 
     task automatic check_data();
         real diff;
-        int  trim8, trim7, key, want;
+        int  trim8, trim7, key, want, part;
         if (pending_vd.size() == 0) begin
             fail("valid without a sampled input");
             return;
@@ -246,6 +264,7 @@ module tb_sar_logic;
         diff  = pending_vd.pop_front();
         trim8 = pending_trim8.pop_front();
         trim7 = pending_trim7.pop_front();
+        part  = pending_sweep.pop_front();
         checked++;
 
         want = expected_code(diff, trim8, trim7);
@@ -256,7 +275,7 @@ module tb_sar_logic;
                            diff, trim8, trim7, data, want));
 
         // codes of one trim setting must not fall along its rising inputs
-        key = trim8 * 8 + trim7;
+        key = part * 64 + trim8 * 8 + trim7;
         if (^data === 1'bx)
             return;
         if (coded[key] && data < last_code[key])
@@ -264,7 +283,7 @@ module tb_sar_logic;
                            last_code[key], data, trim8, trim7));
         coded[key]     = 1'b1;
         last_code[key] = data;
-        if (trim8 == 4 && trim7 == 4)
+        if (part == 0 && trim8 == 4 && trim7 == 4)
             ramp_codes.push_back(data);
     endtask
 
@@ -308,10 +327,25 @@ module tb_sar_logic;
                            when, samp, cmp_clk, dp, dn, dpt, dnt, valid, data));
     endtask
 
+    // Trim gating, D3. Each trim output must be its own pin gated by its own
+    // side's bit at every trial. Reversed or crossed trim bits move codes by
+    // less than half an LSB, which the code checks can miss, so every output is
+    // compared at every trial.
+    bit [3:0] gated_pairs [64];
+
+    task automatic check_trim_output(input string name, input logic [2:0] actual,
+                                     input logic side_bit, input logic [2:0] pin);
+        if (actual !== ({3{side_bit}} & pin))
+            fail($sformatf("%s %b with bit %b and trim %b", name, actual, side_bit, pin));
+    endtask
+
     task automatic check_trim_gating();
-        if (tp8 !== ({3{dp[8]}} & trim_msb) || tp7 !== ({3{dp[7]}} & trim_msb1)
-            || tn8 !== ({3{dn[8]}} & trim_msb) || tn7 !== ({3{dn[7]}} & trim_msb1))
-            fail("trim gating");
+        check_trim_output("tp8", tp8, dp[8], trim_msb);
+        check_trim_output("tp7", tp7, dp[7], trim_msb1);
+        check_trim_output("tn8", tn8, dn[8], trim_msb);
+        check_trim_output("tn7", tn7, dn[7], trim_msb1);
+        if (samp === 1'b0 && ^{dp[8:7], trim_msb, trim_msb1} !== 1'bx)
+            gated_pairs[{trim_msb, trim_msb1}][{dp[8], dp[7]}] = 1'b1;
     endtask
 
     always @(negedge clk)
@@ -364,6 +398,19 @@ module tb_sar_logic;
                 end
             $display("ramp: %0d conversions, %0d of 1024 codes seen",
                      ramp_codes.size(), 1024 - missing);
+        end
+
+        // every trim code seen with both states of both decided bits
+        begin
+            int exercised;
+            exercised = 0;
+            for (int key = 0; key < 64; key++)
+                if (gated_pairs[key] == 4'b1111)
+                    exercised++;
+                else
+                    fail($sformatf("trim %0d/%0d not gated with every pair of bits 8 and 7",
+                                   key / 8, key % 8));
+            $display("trim gating: %0d of 64 trim codes exercised", exercised);
         end
 
         $display("conversions checked: %0d, on a threshold and not compared: %0d",
