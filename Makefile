@@ -83,9 +83,16 @@ logic-flow:
 dc8: all
 	signoff sim $(SIGNOFF) dc8 --corner tt_1v80_27c
 
-# the layout picture of the README, made with KLayout's Python
+# The layout picture is made with KLayout's Python, the others from the run
+# folders of signoff sim power at tt_1v80_27c and model at ff_1v89_70c, whose
+# fifth mismatch sample has the largest DNL before trim of that corner.
+POWER_RUN ?= build/signoff/weilo.sim.power/spec/power/tt_1v80_27c
+MODEL_RUN ?= build/signoff/weilo.sim.model/spec/model/ff_1v89_70c_sample_5
+
 plots: build/layout/cdac_array.gds
 	$(PYTHON_EXE) layout/render_png.py $< doc/cdac_array.png
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --user -q matplotlib
+	$(PYTHON) doc/plots.py --power $(POWER_RUN) --model $(MODEL_RUN) doc
 
 # the crossing runs are recorded in doc/design_notes.rst, not run by CI
 crossings: all

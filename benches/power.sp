@@ -51,6 +51,7 @@ cd0 d0 0 10f
 cva valid 0 10f
 
 .save v(vdd) i(vdd) v(vrs) i(vrefs) v(cks) i(vclk) v(valid)
++ v(xadc.top_p) v(xadc.top_n) v(xadc.samp) v(xadc.cmp_clk)
 
 .tran 1n {tto+10n} 0 10n
 
@@ -59,6 +60,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata power.txt v(vdd) i(vdd) v(vrs) i(vrefs) v(cks) i(vclk)
+wrdata power.txt v(vdd) i(vdd) v(vrs) i(vrefs) v(cks) i(vclk) v(xadc.top_p) v(xadc.top_n) v(xadc.samp) v(xadc.cmp_clk) v(valid)
 .endc
 .end

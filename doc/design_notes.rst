@@ -282,6 +282,25 @@ plain ngspice were exploration decks outside the project.
    its queues of pending inputs had been dropped in an edit. Fix: the queues
    and counters are cleared on the falling edge of rst_n.
 
+4.4 Monotonic check across two passes
+   Adding the pass over all 64 trim codes to the logic bench gave 5
+   failures in make logic-sim (a code falling from 1023 to 128 at trim code
+   0/0), because the ramp's order check compared codes by trim code alone and
+   the new pass starts again from low inputs at codes already used. Fix: the
+   order check is kept for each pass, and only the first pass's codes count
+   toward the ramp.
+
+4.5 Missed reset at time zero
+   The first reset test read unknown_outputs = 40 on correct RTL, because
+   Icarus can start the always blocks after a time-zero assignment of rst_n to
+   0 and miss its falling edge. Fix: rst_n starts unknown and falls at 10 ns.
+
+4.6 A clock from x to 1 hides a missing reset
+   With the reset of valid removed from a copy of the RTL, the reset test read
+   1 when clk first went from x to 0, and 0 when it went from x to 1, because
+   x to 1 is a rising edge that loads the flop from known inputs. Fix: clk
+   goes to 0 first, and the first check comes before any rising edge.
+
 5. Benches
 ----------
 
@@ -433,3 +452,75 @@ The tail margin is least at the slow transistors with low resistors, where
 the constant-gm current is highest (27 mV). The residual gain error is
 closest to its budget at ff with the low supply (-0.095 %), because the
 switch's charge injection rises as its gate drive falls.
+
+7. Model and trim
+-----------------
+
+7.1 Front-end capacitance from an AC run
+   The model's first fixed capacitance took the switch and comparator from an
+   AC run at the common mode, 43.3 fF a side at tt_1v80_27c, and gave a
+   residual gain error of +0.25 % at trim code 100 where dac_gain reads
+   +0.000 %. Two causes were found. In the DC operating point the switch's
+   hold boost is uncharged, so the top-side PMOS gate sat at 1.30 V and its
+   channel loaded the top plate, and 18 uA flowed through it into a ramped
+   top plate. The preamplifier's Miller capacitance also saturates within a
+   few tens of millivolts of differential input, so its small-signal value
+   overstates the charge that a sampled input leaves on it. Fix: the switches
+   sample once before the hold, both top plates are ramped slowly in
+   antiphase and the charge is integrated (24.5 fF at the common mode at tt,
+   17.7 fF at 0.60 V), and a third run samples seven inputs onto the array's
+   capacitance and measures the charge that the opening switch leaves behind
+   (about 79 fF a volt at tt). The model's residual gain error is then
+   +0.017 / +0.090 / -0.067 % at tt / ss / ff against dac_gain's +0.000 /
+   +0.077 / -0.078 % (agreement bench, no mismatch), and the model gives the
+   transistors' codes at all eight DC inputs at every corner.
+
+7.2 The ramp lost its end codes
+   The first mismatch run of the model at tt_1v80_27c failed in 7 of 10
+   samples, because the ramp reached only one code beyond each end of the
+   range and a comparator offset of up to 15 mV moved an end code out of it,
+   which the trim procedure refuses. Fix: the ramp runs 32 codes (75 mV)
+   beyond each end.
+
+7.3 A window sum for the trim transitions
+   The first trim procedure summed the code widths of five codes around each
+   transition. Comparator noise then made it pick codes 5 and 5 on an ideal
+   converter, and normalising to the mean code width biased it by about
+   0.02 LSB on large errors. Fix: each transition error is the step between
+   straight lines fitted to the 16 transition levels on either side of it,
+   leaving out the two nearest levels.
+
+7.4 Disabled trims and the gain units
+   A check of the model found that with gain units of exactly half the fixed
+   capacitance the transfer is not ideal: the disabled trims at the mid code
+   (t8_1, t8_0, t7_1 and t7_0, 0.375 Cu a side) store input charge and never
+   switch. The eight DC codes stay exact, but about one input in six moves by
+   a code. The drawn gain units were sized on dac_gain, which includes them,
+   so the design is not affected. The model's ideal side now sizes each gain
+   unit at half of the fixed capacitance plus the disabled trims.
+
+
+7.5 Third harmonic from the switch at ff
+   The model's SFDR after trim read 71.5 to 78.3 dB at ff_1v89_70c over its
+   10 seeds, one below the 72 dB stretch row, against 79.0 to 87.3 dB at tt
+   (`signoff sim signoff/weilo.toml model`). The largest spur is the third
+   harmonic in every seed. The cubic part of the charge that the opening
+   switch leaves on a top plate is 62 to 65 fF per square volt at ff and 18
+   to 19 at tt, while the front end's large-signal charge adds about -2, and
+   with the cubic term removed from the fifth and fourth seeds at ff their
+   SFDR rises from 72.5 and 71.5 dB to 82.4 and 82.8 dB. Not fixed: the
+   stretch row is printed and gates nothing, and a bootstrapped input switch,
+   which would hold the channel charge constant over the input, is the
+   specification's later work.
+
+7.6 Agreement away from the mid trim code
+   The agreement bench was run once at tt_1v80_27c with both trim codes at
+   001 and once with both at 110 (`signoff sim signoff/weilo.toml agreement
+   --corner tt_1v80_27c --at trim_msb=1 --at trim_msb1=1`, and 6 and 6),
+   outside CI. The transistors gave codes 64, 200, 341, 490, 533, 682, 823
+   and 960 at both, and the model the same codes (max_code_diff_lsb = 0).
+   At these inputs, which lie at code centres, trim steps of -0.1875 and
+   +0.125 Cu move no code, so the runs show that the model and the
+   transistors still agree there, not the size of a trim step. The step is
+   checked by the logic bench's ideal DAC and by the trim tests on the
+   model.

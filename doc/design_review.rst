@@ -232,8 +232,7 @@ at the crossing of fast and hot with low supply. Its findings are listed below.
 
 The drawn array, the model and the logic flow were reviewed with small Magic
 runs of test geometry before the array was drawn. Its findings are listed
-below. D3 and D5 concern the logic bench and the model, which are not built
-yet, and stand in signoff/pending until they are.
+below.
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +258,10 @@ yet, and stand in signoff/pending until they are.
        bottom plates that shield the channels. The array bench prints the
        top plate's capacitance to ground for the model and for the gain
        units' sizing.
-     - array bench, top_ground_ff (76.3 fF at every corner)
+     - array bench, top_ground_ff (79.6 fF at every corner); the model
+       bench reads it on both sides, and the agreement bench checks the
+       model's residual gain error against dac_gain's (own row
+       model_gain_check)
    * - D3
      - No check covers the trim gating. trim_msb[0] gating the Cu/4
        capacitor moves every code below 512 by 0.375 LSB at trim code 100,
@@ -268,7 +270,8 @@ yet, and stand in signoff/pending until they are.
      - The logic bench will check each trim output against its own pin and
        its own side's bit at every trial for all 64 codes, with the trims
        weighed in its ideal DAC, and such a slip becomes the logic fault.
-     - not built yet: logic_reset and fault_logic in signoff/pending
+     - logic_sim (every trim output against its own pin and side's bit at
+       every trial, 64 of 64 codes), fault trim_gating
    * - D4
      - A strap crossing a bottom-plate wire adds about 0.2 fF, so it cannot
        serve as the layout fault.
@@ -282,7 +285,8 @@ yet, and stand in signoff/pending until they are.
      - minor
      - The circuit fault that must move a model figure goes into a block
        that feeds the model, such as the preamplifier.
-     - not built yet: fault_model_block in signoff/pending
+     - fault preamp_tail_slip (the preamplifier's tail device 6 um wide
+       instead of 60 um), caught by the model's own row sndr_nominal
    * - D6
      - The extracted array adds about 1,250 MIM instances and their inner
        nodes to every top-level run.

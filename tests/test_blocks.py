@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from weilo.blocks import VCM, SimulationError, extra_charge, printed
+from weilo.agreement_bench import trim_code
+from weilo.blocks import VCM, Run, SimulationError, extra_charge, printed
 
 FEMTO = 1e-15
 
@@ -77,3 +78,22 @@ def test_ramp_must_cover_inputs():
 def test_garbled_series_fail(voltage, sampled, injected):
     with pytest.raises(SimulationError):
         extra_charge(voltage, 25 * FEMTO * voltage, sampled, injected)
+
+
+# ------------------------------------------------------------------------------
+# Run parameters
+# ------------------------------------------------------------------------------
+class Parameters(Run):
+    def __init__(self, environ):
+        self.environ = environ
+
+
+def test_trim_code_default_and_set():
+    assert trim_code(Parameters({}), "trim_msb") == 4
+    assert trim_code(Parameters({"SIGNOFF_TRIM_MSB1": "6.0"}), "trim_msb1") == 6
+
+
+@pytest.mark.parametrize("value", ["8", "-1", "1.5", "x"])
+def test_trim_code_refuses_other_values(value):
+    with pytest.raises(SimulationError):
+        trim_code(Parameters({"SIGNOFF_TRIM_MSB": value}), "trim_msb")

@@ -11,7 +11,12 @@ from weilo.measure import MeasureError
 from weilo.model_bench import converter_from
 from weilo.post_dc8 import EXPECTED, dc8_figures
 
-LSB_SCALE = 1024
+
+def trim_code(run, name):
+    value = run.parameter(name, 4)
+    if value != int(value) or not 0 <= value <= 7:
+        raise blocks.SimulationError(f"{name} = {value} is not a trim code 0 to 7")
+    return int(value)
 
 
 def transistor_codes(run, trims):
@@ -40,7 +45,7 @@ def transistor_gain_error(run):
 def main():
     try:
         run = blocks.Run()
-        trims = (int(run.parameter("trim_msb", 4)), int(run.parameter("trim_msb1", 4)))
+        trims = (trim_code(run, "trim_msb"), trim_code(run, "trim_msb1"))
         parameters = blocks.sides(run)
         converter = converter_from(run, parameters, offset=blocks.comparator_offset(run),
                                    noise=0.0, ktc=False)
@@ -50,7 +55,7 @@ def main():
         print(f"agreement: {problem}", file=sys.stderr)
         return 1
 
-    lsb = 2 * run.vref / LSB_SCALE
+    lsb = 2 * run.vref / model.CODES
     vd = (np.array(EXPECTED) - 511.5) * lsb
     predicted = model.convert(converter, blocks.VCM + vd / 2, blocks.VCM - vd / 2,
                               trims[0], trims[1], np.random.default_rng(run.seed))

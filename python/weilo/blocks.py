@@ -55,7 +55,12 @@ class Run:
 
     def parameter(self, name, default):
         value = self.environ.get(f"SIGNOFF_{name.upper()}")
-        return default if value is None else float(value)
+        if value is None:
+            return default
+        try:
+            return float(value)
+        except ValueError:
+            raise SimulationError(f"run parameter {name} = {value!r} is not a number") from None
 
 
 # ------------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 
 Weilo is a 10-bit, 200 kS/s fully differential successive-approximation ADC, delivered as an analog hard macro on SKY130 (sky130A) for wearable ECG and EEG acquisition. The input is sampled on the top plates of two binary cap_mim_m3_1 arrays through CMOS T-switches, whose top-side PMOS gate is kicked above vdd while the switch is open. A resistively loaded NMOS preamplifier, biased by a self-biased cascoded mirror, drives a StrongARM latch. SAR logic synthesised to sky130_fd_sc_hd sets the bottom plates with complementary set-and-test switching. Two gain units a side cancel the gain error that the fixed top-plate capacitance causes. A conversion takes 12 clock cycles of the 2.4 MHz clock: two to sample and ten to decide bits.
 
-This release adds the drawn capacitor array of one side, signed off on its own with DRC, LVS and its extraction, and the converter's benches load both sides with that extraction. The switches, comparator, DAC drivers and logic are schematics. Every bench also ran once at the crossings of the specification's ranges, and the comparator's offset and the array's weights are run with fixed-seed mismatch.
+This release adds the converter's behavioural model, whose parameters come from block simulations at the same corner and mismatch seed, the production trim of the two most significant capacitors, the logic's reset test and its run through the stock OpenROAD flow, and the datasheet (`doc/datasheet.rst`). The drawn capacitor array of one side, signed off on its own with DRC, LVS and its extraction, loads both sides of the converter's benches. The switches, comparator, DAC drivers and logic are schematics.
 
 ## 1. Block diagram
 
@@ -19,31 +19,43 @@ This release adds the drawn capacitor array of one side, signed off on its own w
 
 ## 2. Results
 
-The table below gives every figure of this release with the run that made it. `check` is the `signoff run signoff/weilo.toml` of `make check` on the committed sources (the CI run of section 4), and `sim BENCH CORNER` is `signoff sim signoff/weilo.toml BENCH --corner CORNER`. The column "from" says what was simulated: the schematic of the switches, comparator, drivers and logic with the drawn array's extraction on both sides, or the RTL. The array's own figures, from its flat extraction alone, are in section 6.
+The table below gives every figure of this release with the run that made it. `check` is the `signoff run signoff/weilo.toml` of `make check` on the committed sources (the CI run of section 4), and `sim BENCH CORNER` is `signoff sim signoff/weilo.toml BENCH --corner CORNER`. The column "from" says what was simulated: the schematic of the switches, comparator, drivers and logic with the drawn array's extraction on both sides, a block alone, the RTL, the logic as routed by the stock flow, or the model, whose parameters come from its own block runs (section 7). The array's own figures, from its flat extraction alone, are in section 6.
 
 | figure | limit | value at tt / ss / ff | from | run |
 |---|---|---|---|---|
 | dc8.max_error_lsb, rows dc_typical and dc_corners | at most 2 LSB | 0 / 0 / 0 (codes 64, 200, 341, 490, 533, 682, 823, 960 exact) | schematic, extracted array | check |
 | dc8.max_error_lsb at ff, 70 C, 1.71 V | at most 2 LSB | 0 (every code exact) | schematic, extracted array | sim dc8 ff_1v89_70c with --at vdd=1.71 |
 | power.total_uw, rows power and power_stretch | at most 150 uW (stretch 80) | 49.1 at tt (supply 38.6, reference 10.4, clock 0.03) | schematic, extracted array | check |
-| startup.settle_us, row bias_startup | at most 10 us | 0.38 / 0.54 / 0.28 | schematic, extracted array | check |
-| startup.tail_op_ua, band of the startup bench | 6.7 to 26.8 uA | 13.42 / 11.45 / 16.76 | schematic, extracted array | check |
+| startup.settle_us, row bias_startup | at most 10 us | 0.38 / 0.54 / 0.28 | schematic, comparator alone | check |
+| startup.tail_op_ua, band of the startup bench | 6.7 to 26.8 uA | 13.42 / 11.45 / 16.76 | schematic, comparator alone | check |
 | cmp_noise.noise_mv, row comparator_noise (estimate) | at most 0.5 mV rms | 0.334 / 0.304 / 0.375 | schematic, extracted array | check |
 | cmp_noise.preamp_mv and latch_mv, printed (estimates referred to the input) | none | 0.322 and 0.088 / 0.295 and 0.075 / 0.361 and 0.101 | schematic, extracted array | check |
 | cmp_noise.preamp_gain, printed | none | 8.10 / 8.22 / 7.97 | schematic, extracted array | check |
 | cmp_speed.decision_ns, row comparator_decision | at most 100 ns | 0.53 at ss | schematic, extracted array | check |
 | cmp_speed.tail_margin_mv, own row tail_margin | at least 0 mV | 61.6 at ss | schematic, extracted array | check |
-| cmp_offset.offset_abs_mv, own row comparator_offset (no mismatch) | at most 0.47 mV | 0.000 / 0.000 / 0.000 | schematic, extracted array | check |
-| cmp_offset.offset_mv, own row comparator_offset_spread (sigma of 30 fixed seeds, printed) | none | 8.45 / 8.45 / 8.46 | schematic, extracted array | check |
-| switch.ron_max_ohm, own row switch_ron | at most 1600 Ohm | 1342 at ss | schematic, extracted array | check |
-| switch.droop_lsb, own row switch_droop | at most 0.1 LSB | 0.0061 at ff, 1.71 V | schematic, extracted array | check |
-| switch.droop_high_lsb, own row switch_droop_high | at most 0.1 LSB | 0.00044 at ff, 1.71 V | schematic, extracted array | check |
+| cmp_offset.offset_abs_mv, own row comparator_offset (no mismatch) | at most 0.47 mV | 0.000 / 0.000 / 0.000 | schematic, comparator alone | check |
+| cmp_offset.offset_mv, own row comparator_offset_spread (sigma of 30 fixed seeds, printed) | none | 8.45 / 8.45 / 8.46 | schematic, comparator alone | check |
+| switch.ron_max_ohm, own row switch_ron | at most 1600 Ohm | 1342 at ss | schematic, switch alone with kit MIM loads | check |
+| switch.droop_lsb, own row switch_droop | at most 0.1 LSB | 0.0061 at ff, 1.71 V | schematic, switch alone with kit MIM loads | check |
+| switch.droop_high_lsb, own row switch_droop_high | at most 0.1 LSB | 0.00044 at ff, 1.71 V | schematic, switch alone with kit MIM loads | check |
 | dac_gain.gain_err_100_pct, own row dac_residual_gain | -0.1 to 0.1 % | +0.000 / +0.076 / -0.078 | schematic, extracted array | check |
 | dac_gain.gain_err_000_pct and gain_err_111_pct, printed | none | -0.119 and +0.103 / -0.046 and +0.184 / -0.195 and +0.022 | schematic, extracted array | check |
 | dac_gain.step_err_50ns_lsb, printed | none (budget 0.1 LSB) | 0.0017 / 0.0064 / 0.0009 | schematic, extracted array | check |
 | dac_gain.step_err_50ns_lsb and gain_err_100_pct at ff, 70 C, 1.71 V | none (budget 0.1 LSB), own row -0.1 to 0.1 % | 0.0030 and -0.095 | schematic, extracted array | sim dac_gain ff_1v89_70c with --at vdd=1.71 |
 | dac_gain.c256_over_c1, printed | none (253.66 from the sizes) | 253.62 at tt | schematic, extracted array | check |
-| logic_sim.failures, row logic_bench | 0 | 0 (every code from 0 to 1023 found in order) | RTL | check |
+| logic_sim.failures, row logic_bench | 0 | 0 (every code from 0 to 1023 found in order, every trim output checked at all 64 trim codes) | RTL | check |
+| logic_reset.unknown_outputs, row logic_reset | 0 | 0 (45 output bits) | RTL | check |
+| logic_flow.setup_slack_ns, row logic_setup_slack | at least 0 ns | 106.97 (slow corner) | routed logic, stock flow | check |
+| logic_flow.hold_slack_ns, row logic_hold_slack | at least 0 ns | 0.099 (fast corner) | routed logic, stock flow | check |
+| logic_flow.route_violations, row logic_route | 0 | 0 | routed logic, stock flow | check |
+| model.dnl_untrimmed_lsb, row dnl_untrimmed (printed), worst of 10 seeds | none | 0.203 / 0.266 / 0.408 | model | check |
+| model.dnl_trimmed_lsb, row dnl_trimmed, worst of 10 seeds | at most 0.5 LSB | 0.219 / 0.217 / 0.205 | model | check |
+| model.sndr_db, row sndr_trimmed, worst of 10 seeds | at least 56 dB | 59.88 / 60.03 / 59.39 | model | check |
+| model.sfdr_db, row sfdr_stretch (stretch), worst of 10 seeds | at least 72 dB | 79.0 / 81.9 / 71.5 (9 of 10 seeds at ff above 72) | model | check |
+| model.sndr_db without mismatch, own row sndr_nominal | at least 59 dB | 59.92 at tt | model | check |
+| model.noise_mv and offset_mv, the comparator as the model takes it | none | noise 0.329 to 0.340 / 0.300 to 0.311 / 0.370 to 0.382 mV, offset -10.1 to +15.5 mV | model's block runs | check |
+| agreement.max_code_diff_lsb, row agreement | at most 1 LSB | 0 / 0 / 0 (all eight codes equal) | model and transistors, extracted array | check |
+| agreement.gain_err_diff_pct, own row model_gain_check | -0.05 to 0.05 % | +0.017 / +0.013 / +0.011 (model +0.017 / +0.090 / -0.067 against dac_gain +0.000 / +0.077 / -0.078) | model and transistors, extracted array | check |
 
 The comparator's input-referred offset with mismatch has a mean of 2.4 mV, a sigma of 8.45 mV (3.6 LSB) and a range of -15.3 to +21.1 mV over 30 fixed seeds, at each of the three corners (check, row comparator_offset_spread). It is the DC offset of the preamplifier (sigma 8.7 mV alone) together with the latch's input pair referred through the preamplifier gain, from a DC sweep with the latch held in its integration phase. It shifts every code alike, and no limit of the specification bounds it. The same sweep without mismatch reads 0.000 mV.
 
@@ -69,7 +81,7 @@ The ideal transfer is code = floor(vd / LSB) + 512, clipped to 0 and 1023, with 
 
 ## 4. Building and testing
 
-The project needs the sky130A kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, Yosys with read_slang, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the sign-off command installed on the design machines. `signoff` runs the benches at the corners and judges each figure against the specification's limits in `signoff/weilo.limits.toml` and `signoff/cdac_array.limits.toml`, locked copies that are never edited here. Only a run whose last line reads SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN.
+The project needs the sky130A kit under `$PDK_ROOT`, ngspice 45, xschem, Magic, Yosys with read_slang, Icarus Verilog, Python 3 with numpy and pytest (and matplotlib for `make plots`), and `signoff`, the sign-off command installed on the design machines. `signoff` runs the benches at the corners and judges each figure against the specification's limits in `signoff/weilo.limits.toml` and `signoff/cdac_array.limits.toml`, locked copies that are never edited here. Only a run whose last line reads SIGNOFF PASS is signed off. While items stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
 The commands below cover normal use.
 
@@ -77,6 +89,7 @@ The commands below cover normal use.
 |---|---|
 | `make dc8` | builds the netlists, the layout and its extraction, and converts the eight DC inputs at tt_1v80_27c |
 | `make layout` | draws cdac_array in Magic into build/layout |
+| `make plots` | draws the layout picture and, with matplotlib (installed when missing), the plots of `doc/datasheet.rst` from the run folders of `signoff sim signoff/weilo.toml power` and `model` at tt_1v80_27c (POWER_RUN and MODEL_RUN override them) |
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges (not in CI, recorded in `doc/design_notes.rst`, section 6) |
 | `make check` | builds everything from source, runs the Python tests, `signoff run signoff/cdac_array.toml` and `signoff run signoff/weilo.toml` whole, and prints `signoff/pending` |
 
@@ -125,7 +138,36 @@ The array's sign-off (`signoff run signoff/cdac_array.toml`) ends in SIGNOFF PAS
 
 The flat extraction holds 625 kit MIM instances (107 of them dummies shorted to vss) and 210 coupling capacitors, and has no inner node. The converter's benches load a reduced form of it, built by `layout/reduce_extraction.py`, with one instance for each capacitor group and all of Magic's coupling capacitors. The script checks every net pair's area and perimeter against Magic's.
 
-## 7. Files
+## 7. Model and trim
+
+The model (`python/weilo/model.py`) converts a differential input with the logic's switching sequence. The charge of each top plate is frozen when the switch opens, the gain units are then driven with their bits, each trial compares the two top-plate voltages with the comparator's offset and a fresh draw of its noise, and the P-side termination rises before the tenth trial. The trims are weighed as the logic gates them. Its parameters come from block simulations that the model bench (`python/weilo/model_bench.py`, a command bench) runs at the run's corner and mismatch seed through signoff's header and netlist, as listed below.
+
+| parameter | block simulation |
+|---|---|
+| every capacitance of each side | the array bench's AC method on two instances of the extracted array, so that each side draws its own mismatch |
+| fixed top-plate capacitance | the array's top plate to ground, the 10 fF wire estimate, and the sample switch and comparator input at the common mode, from a slow antiphase ramp of both top plates after the switch has sampled once |
+| extra sampled charge | a transient that samples seven inputs onto the array's capacitance through the real switch and comparator and reads the charge left when the switch opens, plus the front end's large-signal charge beyond its capacitance at the common mode (cubic in the input) |
+| comparator offset | the cmp_offset deck |
+| comparator noise, drawn at each trial | the cmp_noise deck |
+| kT/C, drawn at sampling | each side's total capacitance |
+
+The model bench prints the DNL of a ramp of 64 points a code before and after trim, and the SNDR and SFDR of a coherent 1 kHz sine at -1 dBFS (8192 samples, 41 cycles) after trim, with one seed driving all noise. The agreement bench (`python/weilo/agreement_bench.py`) runs dc8's deck on transistors and the model without mismatch and noise at the same corner, and prints the largest code difference over the eight inputs. It also runs dac_gain's deck and compares the model's residual gain error at trim code 100 with it, which checks the fixed capacitance and sampled charge that the model takes (own row model_gain_check). Both benches read trim codes from the run parameters trim_msb and trim_msb1 (`--at trim_msb=1`).
+
+The production trim (`python/weilo/trim.py`) sees only codes. A ramp is converted at the mid trim codes, and the error at each transition where the 256 Cu and 128 Cu capacitors switch (codes 255 to 256, 511 to 512 and 767 to 768) is read from the cumulative code histogram as the step between lines fitted on either side. One step of either trim moves a transition by 0.125 LSB (the 128 Cu trim moves code 512 the other way), so the procedure predicts the three errors at all 64 code pairs and picks the pair with the smallest worst error. A code beyond the range is replaced by the nearest end code, and the procedure says so.
+
+The planted fault preamp_tail_slip narrows the preamplifier's tail device from 60 to 6 um. The model bench then reads a comparator noise of 0.91 mV and an SNDR of 56.5 dB at tt, which fails the own row sndr_nominal (59 dB, the SNDR that quantisation and the specification's 0.5 mV noise limit allow). The fault reruns that one run rather than the 30 mismatch runs of the locked rows.
+
+![DNL before and after trim](doc/dnl.png)
+
+![spectrum](doc/spectrum.png)
+
+The plots are from the fifth mismatch sample at ff_1v89_70c (`signoff sim signoff/weilo.toml model --corner ff_1v89_70c`), the seed with the largest DNL before trim at that corner, drawn by `make plots` (`doc/plots.py`). The third harmonic limits SFDR at ff. It comes from the odd part of the charge that the switch leaves when it opens.
+
+## 8. Logic
+
+The SAR logic has three benches with no analog corner. logic_sim (`make logic-sim`) converts a fine ramp and trim-code sweeps around an ideal DAC and comparator that weigh the trim capacitors, and checks at every trial that each trim output equals its own pin ANDed with its own side's bit, for all 64 trim codes. logic_reset (`make logic-reset`) holds rst_n low while every input is unknown, then random with a fixed seed, and counts the output bits that are still unknown after reset. logic_flow (`make logic-flow`, `flow/logic_flow.sh`) runs the kit's stock OpenROAD flow on sar_logic for sky130hd in build/logic_flow, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of sky130_fd_sc_hd, a 2.4 MHz clock, a 5 % derate and a hold margin of 0.1 ns, and prints the worst slacks and the detailed router's violations from the flow's own reports. The flow synthesises the RTL again and adds port and hold buffers, so its netlist is not the Yosys netlist (`flow/synth.tcl`) that the converter's benches simulate as transistors. The planted fault trim_gating reverses the P-side trim bits of the 256 Cu capacitor and is caught by logic_bench.
+
+## 9. Files
 
 The sources are arranged as follows.
 
@@ -135,22 +177,28 @@ The sources are arranged as follows.
 | netlist/ | hand-written SPICE above the leaves: cdac, comparator, weilo_adc |
 | layout/ | sizing and placement script of the capacitor array, its placement table, the Magic script and the reduction of its extraction |
 | rtl/ | sar_logic.sv |
-| flow/ | Yosys synthesis script |
+| flow/ | Yosys synthesis script, the stock-flow script of sar_logic with its settings and constraints |
 | benches/ | ngspice testbenches, and the script that types out the bit sources of dac_gain |
-| python/weilo/ | ACM sizing, measurements, converter of the synthesised netlist to SPICE |
+| python/weilo/ | ACM sizing, measurements, converter of the synthesised netlist to SPICE, the model, its block runs and benches, the trim procedure |
 | tests/ | Python tests, the logic testbench, planted faults |
 | signoff/ | locked limits, the sign-off configurations of the converter and the array, the open items |
 | crossings/ | configuration of the crossing runs, kept out of signoff/ because CI does not run it |
-| doc/ | design review, design notes, layout picture |
+| doc/ | datasheet, design review, design notes, plots and `doc/plots.py`, which draws them from run folders |
 
 The preamplifier is sized by `python3 -m weilo.acm`, which fits n and mobility of nfet_01v8 from ngspice sweeps at tt, fits the Early voltage as an affine function of L over 0.35, 0.5 and 0.7 um and reads it at the pair's length, and derives the pair's W and L at i_f = 8 ("A graphical tool for the design of MOS transistors in analog circuits", sections 2.4 and 2.5). Its predicted gain is within 5 % of the simulated preamplifier's (tests/test_acm_gain.py, 7.70 against 8.10 at tt).
 
-## 8. Open items
+## 10. Open items
 
-This release is not signed off. `signoff run signoff/weilo.toml` ends in SIGNOFF OPEN, and `signoff/pending` lists every open item with its reason: the model and its rows (dnl_trimmed, sndr_trimmed, agreement), the trim procedure, the logic's reset test and OpenROAD flow with their rows, the planted faults that come with them, and the datasheet. The drawn array is signed off (SIGNOFF PASS).
+VERDICT_TEXT
 
-The effective fixed top-plate capacitance, about 220 fF a side with the switch's charge injection and the array's top-plate wiring, is above its 150 fF budget. It is cancelled by the gain units, whose metal plates keep the residual within 0.1 % at every corner (design notes 1.2, 2.7). The residual swings beyond 0.1 % at trim codes 000 and 111 (-0.195 % at ff and +0.184 % at ss), as the design review's DR15 expects, and the model will take it per corner and trim code.
+The model's SFDR after trim misses the specification's 72 dB stretch row in one of the 10 seeds at ff_1v89_70c (71.5 dB), and reads 72.2 to 78.3 dB in the others. The third harmonic sets it, from the odd part of the charge that the sample switch leaves when it opens (design note 7.5). A bootstrapped input switch, the specification's later work, would remove it. The stretch row is printed and gates nothing.
+
+The model takes the comparator as an offset and a Gaussian noise drawn at each trial. It leaves out the latch's kickback onto the top plates, the DAC's settling and the switch's hold droop, which the transistor benches cover (dc8, dac_gain, switch), and the agreement bench compares the two at the eight DC inputs only. The model bench runs the comparator's decks in the same run as the arrays, so one seed draws both, but each deck draws its own devices, and the comparator of the noise deck is not the one of the offset deck.
+
+The effective fixed top-plate capacitance, about 220 fF a side with the switch's charge injection and the array's top-plate wiring, is above its 150 fF budget. It is cancelled by the gain units, whose metal plates keep the residual within 0.1 % at every corner (design notes 1.2, 2.7). The residual swings beyond 0.1 % at trim codes 000 and 111 (-0.195 % at ff and +0.184 % at ss), as the design review's DR15 expects. The agreement bench was run once at tt_1v80_27c with both trim codes at 001 and at 110 (design note 7.6).
 
 The preamplifier contributes 0.29 to 0.36 mV rms of the comparator noise, above its 0.2 mV budget but inside the limit. The latch's estimate leaves out the reset devices' kT/C and the noise of regeneration, and the offset sweep leaves out the mismatch of the regenerative devices and any dynamic offset. The comparator's offset sigma of 8.45 mV is above the architecture's estimate of about 5 mV.
 
-The static trims, the switches' boost and the preamplifier are simulated without mismatch in the converter's benches. The switch's boost holds its level for a whole conversion at ff, 70 C, 1.71 V (design note 1.4), but its logic overshoots to 2.06 V for about 1 ns an edge at ff and 1.89 V, the pull-down of its boosted node carries 2.40 V across a reverse-biased junction, and in hold the switch draws up to 1.7 uA from a low input at ff, as recorded in design note 1.6. These come from plain ngspice decks of the switch, not from a bench of the project.
+The logic's flow closes timing on its own re-synthesised netlist, not on the Yosys netlist that the converter's benches simulate, and its Liberty corners (1.60 and 1.95 V) lie outside the macro's supply range because the kit has no views at 1.71 and 1.89 V. Its hold slack of 0.099 ns is what the flow's 0.1 ns hold margin and 0.2 ns clock uncertainty left.
+
+The static trims, the switches' boost and the preamplifier are simulated without mismatch in the converter's transistor benches. The switch's boost holds its level for a whole conversion at ff, 70 C, 1.71 V (design note 1.4), but its logic overshoots to 2.06 V for about 1 ns an edge at ff and 1.89 V, the pull-down of its boosted node carries 2.40 V across a reverse-biased junction, and in hold the switch draws up to 1.7 uA from a low input at ff, as recorded in design note 1.6. These come from plain ngspice decks of the switch, not from a bench of the project. Only the capacitor array is drawn, so the macro has no outline, pin placement or area yet.
