@@ -749,8 +749,10 @@ Magic's coupling capacitors.
 --------------
 
 Every binding row of the specification and every own row is met at every
-corner (section 4.2, section 7 and the README's results), and signoff/pending
-holds no item. The following limitations are known.
+corner and sample (section 4.2, section 7 and the README's results), and
+``signoff run signoff/weilo.toml`` in the CI run of ``make check`` ended in
+SIGNOFF PASS. signoff/pending holds only the SFDR stretch row below, which is
+printed and gates nothing. The following limitations are known.
 
 - The model's SFDR after trim misses the 72 dB stretch row in one of 10
   seeds at ff_1v89_70c (71.5 dB). The third harmonic sets it, from the odd

@@ -93,11 +93,13 @@ The commands below cover normal use.
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges (not in CI, recorded in `doc/design_notes.rst`, section 6) |
 | `make check` | builds everything from source, runs the Python tests, `signoff run signoff/cdac_array.toml` and `signoff run signoff/weilo.toml` whole, and prints `signoff/pending` |
 
-`make check` is the test command that CI (`.ci/run`) calls. From a fresh clone with an empty HOME it took 25.1 minutes on 8 cores. The array's sign-off ended in SIGNOFF PASS and the converter's in SIGNOFF OPEN, with only the rows of `signoff/pending` open.
+`make check` is the test command that CI (`.ci/run`) calls. From a fresh clone with an empty HOME it took 37.1 minutes on 8 cores, of which the converter's spec check took 35.6 (section 5). The array's sign-off and the converter's both ended in SIGNOFF PASS, and the three planted faults of the converter and the one of the array were caught. `make logic-sim`, `make logic-reset` and `make logic-flow` run the logic's benches alone.
 
 ## 5. Run time of the top-level transient
 
-The dc8 transient simulates the whole macro for 46 us on one thread: 1,242 MOSFETs of synthesised logic and 1,195 analog MOSFETs, 1,040 of them in the 80 DAC driver units and 100 in the two sample switches, with the drawn array's extraction on both sides. It took 23.3 minutes at tt_1v80_27c, 24.4 at ss_1v71_0c and 23.5 at ff_1v89_70c in the CI run, side by side with the power bench and the mismatch samples on every core. Beside two other runs, dc8 with the flat extraction took 24.5 minutes at tt and 24.7 at ss, against 18.4 and 19.3 with the schematic array. The converter's benches therefore load the group-merged extraction of section 6. The dc8 and power benches carry a time limit of 60 minutes. The three agreement runs of the next release will add three more such transients on the 8 cores, so CI is expected to pass 30 minutes then.
+The dc8 transient simulates the whole macro for 46 us on one thread: 1,242 MOSFETs of synthesised logic and 1,195 analog MOSFETs, 1,040 of them in the 80 DAC driver units and 100 in the two sample switches, with the drawn array's extraction on both sides. In this release's CI run it took 23.4 minutes at tt_1v80_27c, 25.0 at ss_1v71_0c and 23.4 at ff_1v89_70c, side by side with the other runs on every core. Beside two other runs, dc8 with the flat extraction took 24.5 minutes at tt and 24.7 at ss, against 18.4 and 19.3 with the schematic array, so the converter's benches load the group-merged extraction of section 6. The dc8, power and agreement benches carry a time limit of 60 minutes.
+
+The agreement bench runs the same transient at each corner, after a dac_gain run of about 3 minutes and the model's block runs, so CI holds seven such transients on its 8 cores (dc8 and agreement at three corners, power at one), and the eighth core takes the model's 31 runs, the comparator's 93 offset sweeps and the short benches. The agreement runs started 8 minutes after dc8, took 25.9 to 27.4 minutes each and ended last, about 10 minutes after dc8. The whole check took 37.1 minutes, over the 30 minutes that CI aims at. They cannot share dc8's runs, because benches share no results, and a shorter deck would no longer be dc8's.
 
 ## 6. Drawn capacitor array
 
@@ -151,7 +153,7 @@ The model (`python/weilo/model.py`) converts a differential input with the logic
 | comparator noise, drawn at each trial | the cmp_noise deck |
 | kT/C, drawn at sampling | each side's total capacitance |
 
-The model bench prints the DNL of a ramp of 64 points a code before and after trim, and the SNDR and SFDR of a coherent 1 kHz sine at -1 dBFS (8192 samples, 41 cycles) after trim, with one seed driving all noise. The agreement bench (`python/weilo/agreement_bench.py`) runs dc8's deck on transistors and the model without mismatch and noise at the same corner, and prints the largest code difference over the eight inputs. It also runs dac_gain's deck and compares the model's residual gain error at trim code 100 with it, which checks the fixed capacitance and sampled charge that the model takes (own row model_gain_check). Both benches read trim codes from the run parameters trim_msb and trim_msb1 (`--at trim_msb=1`).
+The model bench prints the DNL of a ramp of 64 points a code before and after trim, and the SNDR and SFDR of a coherent 1 kHz sine at -1 dBFS (8192 samples, 41 cycles) after trim, with one seed driving all noise. The agreement bench (`python/weilo/agreement_bench.py`) runs dc8's deck on transistors and the model without mismatch and noise at the same corner, and prints the largest code difference over the eight inputs. It also runs dac_gain's deck and compares the model's residual gain error at trim code 100 with it, which checks the fixed capacitance and sampled charge that the model takes (own row model_gain_check). The agreement bench takes its trim codes from the run parameters trim_msb and trim_msb1 (`--at trim_msb=1 --at trim_msb1=1`), mid-scale when they are not set.
 
 The production trim (`python/weilo/trim.py`) sees only codes. A ramp is converted at the mid trim codes, and the error at each transition where the 256 Cu and 128 Cu capacitors switch (codes 255 to 256, 511 to 512 and 767 to 768) is read from the cumulative code histogram as the step between lines fitted on either side. One step of either trim moves a transition by 0.125 LSB (the 128 Cu trim moves code 512 the other way), so the procedure predicts the three errors at all 64 code pairs and picks the pair with the smallest worst error. A code beyond the range is replaced by the nearest end code, and the procedure says so.
 
@@ -189,7 +191,7 @@ The preamplifier is sized by `python3 -m weilo.acm`, which fits n and mobility o
 
 ## 10. Open items
 
-VERDICT_TEXT
+This release is signed off. `signoff run signoff/weilo.toml` ends in SIGNOFF PASS with every binding row and own row met at every corner and sample, and `signoff/pending` holds only the printed stretch row below, with its reason. The drawn array is signed off (SIGNOFF PASS).
 
 The model's SFDR after trim misses the specification's 72 dB stretch row in one of the 10 seeds at ff_1v89_70c (71.5 dB), and reads 72.2 to 78.3 dB in the others. The third harmonic sets it, from the odd part of the charge that the sample switch leaves when it opens (design note 7.5). A bootstrapped input switch, the specification's later work, would remove it. The stretch row is printed and gates nothing.
 
