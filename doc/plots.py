@@ -11,6 +11,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+from weilo import linearity
+from weilo.measure import MeasureError, read_wrdata
+
 SIZE_IN    = (6.0, 3.5)
 DPI        = 100
 CODES      = 1024
@@ -31,27 +34,10 @@ class PlotError(ValueError):
 # Input
 # ------------------------------------------------------------------------------
 def read_columns(path, names):
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise PlotError(f"{path}: fewer than two data rows")
-    header = [name.lower() for name in lines[0]]
     try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise PlotError(f"{path}: unparsed row ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(header):
-        raise PlotError(f"{path}: rows do not match the header {header}")
-    if not np.all(np.isfinite(rows)):
-        raise PlotError(f"{path}: a value is not finite")
-    columns = {}
-    for name in names:
-        if name.lower() not in header:
-            raise PlotError(f"{path}: no column {name} in {header}")
-        columns[name] = rows[:, header.index(name.lower())]
-    return columns
+        return read_wrdata(path, names)
+    except MeasureError as problem:
+        raise PlotError(str(problem)) from None
 
 
 def rising_edges(t, v, level):
@@ -111,15 +97,11 @@ def plot_conversion(run, target):
 # Code density of the model's ramp
 # ------------------------------------------------------------------------------
 def density_dnl(codes):
-    codes = np.asarray(codes).astype(int)
-    if codes.min() < 0 or codes.max() >= CODES:
-        raise PlotError("a ramp code lies outside 0 to 1023")
-
-    # end codes are open-ended, so they are left out of the average
-    counts = np.bincount(codes, minlength=CODES)[1:CODES - 1].astype(float)
-    if counts.mean() <= 0:
-        raise PlotError("the ramp hits no inner code")
-    return np.arange(1, CODES - 1), counts / counts.mean() - 1
+    try:
+        dnl = linearity.dnl(codes)
+    except linearity.LinearityError as problem:
+        raise PlotError(str(problem)) from None
+    return np.arange(1, CODES - 1), dnl[1:-1]
 
 
 def plot_dnl(run, target):
