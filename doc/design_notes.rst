@@ -460,7 +460,9 @@ switch's charge injection rises as its gate drive falls.
    The model's first fixed capacitance took the switch and comparator from an
    AC run at the common mode, 43.3 fF a side at tt_1v80_27c, and gave a
    residual gain error of +0.25 % at trim code 100 where dac_gain reads
-   +0.000 %. Two causes were found. In the DC operating point the switch's
+   +0.000 % (first decks of the model bench, `signoff sim
+   signoff/weilo.toml model --samples 0`, schematic blocks with the extracted
+   array, no mismatch; the figures of this note come from such runs). Two causes were found. In the DC operating point the switch's
    hold boost is uncharged, so the top-side PMOS gate sat at 1.30 V and its
    channel loaded the top plate, and 18 uA flowed through it into a ramped
    top plate. The preamplifier's Miller capacitance also saturates within a
@@ -508,7 +510,9 @@ switch's charge injection rises as its gate drive falls.
    switch leaves on a top plate is 62 to 65 fF per square volt at ff and 18
    to 19 at tt, while the front end's large-signal charge adds about -2, and
    with the cubic term removed from the fifth and fourth seeds at ff their
-   SFDR rises from 72.5 and 71.5 dB to 82.4 and 82.8 dB. Not fixed: the
+   SFDR rises from 72.5 and 71.5 dB to 82.4 and 82.8 dB (characterise run
+   again on those seeds' block results from their run folders, by a script
+   outside the project). Not fixed: the
    stretch row is printed and gates nothing, and a bootstrapped input switch,
    which would hold the channel charge constant over the input, is the
    specification's later work.
@@ -524,3 +528,14 @@ switch's charge injection rises as its gate drive falls.
    transistors still agree there, not the size of a trim step. The step is
    checked by the logic bench's ideal DAC and by the trim tests on the
    model.
+
+7.7 Tangent against chord of the sampled charge
+   With the cubic fit of the extra sampled charge over seven inputs, the
+   model's residual gain error first took the fit's slope at the common mode
+   (78.7 fF a volt at tt) and read +0.034 % at trim code 100 against
+   dac_gain's +0.000 % (model bench, tt_1v80_27c, no mismatch). dac_gain
+   measures a chord, between inputs 448 LSB either side of zero, and the
+   charge curves upward away from the common mode. Fix: the residual is
+   computed with the chord over the same inputs, which reads +0.017 %. The
+   conversions themselves always used the whole cubic.
+

@@ -297,6 +297,9 @@ below.
        reduction with one instance for each capacitor group and all of
        Magic's coupling capacitors, checked against Magic's areas and
        perimeters. The array's own sign-off keeps the flat extraction. In
-       CI dc8 then took 23.3 to 24.4 minutes and the whole check 25.1.
+       CI dc8 then took 23.3 to 24.4 minutes and the whole check 25.1. With
+       the three agreement runs of the third release the check took 37.1
+       minutes, dc8 23.4 to 25.0 and agreement 25.9 to 27.4 (README,
+       section 5).
      - dc8 run times in design note 5.6 and in the README, tests of
        layout/reduce_extraction.py

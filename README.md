@@ -157,7 +157,7 @@ The model bench prints the DNL of a ramp of 64 points a code before and after tr
 
 The production trim (`python/weilo/trim.py`) sees only codes. A ramp is converted at the mid trim codes, and the error at each transition where the 256 Cu and 128 Cu capacitors switch (codes 255 to 256, 511 to 512 and 767 to 768) is read from the cumulative code histogram as the step between lines fitted on either side. One step of either trim moves a transition by 0.125 LSB (the 128 Cu trim moves code 512 the other way), so the procedure predicts the three errors at all 64 code pairs and picks the pair with the smallest worst error. A code beyond the range is replaced by the nearest end code, and the procedure says so.
 
-The planted fault preamp_tail_slip narrows the preamplifier's tail device from 60 to 6 um. The model bench then reads a comparator noise of 0.91 mV and an SNDR of 56.5 dB at tt, which fails the own row sndr_nominal (59 dB, the SNDR that quantisation and the specification's 0.5 mV noise limit allow). The fault reruns that one run rather than the 30 mismatch runs of the locked rows.
+The planted fault preamp_tail_slip narrows the preamplifier's tail device from 60 to 6 um. The model bench then reads a comparator noise of 0.91 mV and an SNDR of 56.5 dB at tt_1v80_27c without mismatch (`signoff sim signoff/weilo.toml model --corner tt_1v80_27c --samples 0` on a patched copy, and 56.509 dB in the faults check of the CI run), which fails the own row sndr_nominal (59 dB, the SNDR that quantisation and the specification's 0.5 mV noise limit allow). The fault reruns that one run rather than the 30 mismatch runs of the locked rows.
 
 ![DNL before and after trim](doc/dnl.png)
 
