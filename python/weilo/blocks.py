@@ -268,6 +268,7 @@ def injection_deck(run, load):
 
     samp = ["0 {vdd}"]
     inputs = {"p": [], "n": []}
+    previous = {}
     for index, vd in enumerate(INJECTION_INPUTS):
         start = index * INJECTION_PERIOD
         opened = start + INJECTION_OPEN
@@ -275,9 +276,10 @@ def injection_deck(run, load):
                  f"{ns(start + INJECTION_PERIOD)} 0", f"{ns(start + INJECTION_PERIOD + 1e-9)} {{vdd}}"]
         for side, sign in (("p", 1), ("n", -1)):
             level = f"{{vcm{sign * vd / 2:+.4f}}}"
-            if index:
-                inputs[side].append(f"{ns(start)} {inputs[side][-1].split()[1]}")
+            if side in previous:
+                inputs[side].append(f"{ns(start)} {previous[side]}")
             inputs[side].append(f"{ns(start + 1e-9)} {level}")
+            previous[side] = level
     stop = len(INJECTION_INPUTS) * INJECTION_PERIOD
     lines = [".include $ROOT/netlist/comparator.spice",
              ".param vcm = 1.10",
