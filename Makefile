@@ -10,10 +10,10 @@ export PYTHONPATH := $(CURDIR)/python
 CELLS     := sample_switch cdac_array gain_switch cdac_driver preamp strongarm_latch bias_mirror
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists logic layout extraction plots logic-sim logic-reset logic-flow dc8 crossings test \
+.PHONY: all netlists logic layout extraction stress-save plots logic-sim logic-reset logic-flow dc8 crossings test \
         check clean
 
-all: netlists logic layout extraction
+all: netlists logic layout extraction stress-save
 
 # ------------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -76,6 +76,16 @@ logic-reset:
 # stock OpenROAD flow under $(FLOW_HOME), work in build/logic_flow
 logic-flow:
 	flow/logic_flow.sh
+
+# ------------------------------------------------------------------------------
+# Save list of the stress bench, from the netlists it simulates
+# ------------------------------------------------------------------------------
+stress-save: build/stress/stress_save.spice
+
+build/stress/stress_save.spice: benches/stress.sp $(wildcard netlist/*.spice) $(NETLISTS) \
+                                build/netlist/sar_logic.spice python/weilo/stress_save.py \
+                                python/weilo/post_stress.py
+	$(PYTHON) -m weilo.stress_save benches/stress.sp $(NETLISTS) -o $@
 
 # ------------------------------------------------------------------------------
 # Runs
