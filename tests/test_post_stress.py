@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from weilo.measure import MeasureError
-from weilo.post_stress import (HELD_LIMIT, Device, held_level, judge, judged_window, read_raw,
-                               run_devices, write_raw)
+from weilo.post_stress import (CHAIN_PEAK, HELD_LIMIT, Device, chain_peaks, held_level, judge,
+                               judged_window, peak_limit, read_raw, run_devices, write_raw)
 
 NS = 1e-9
 CELLS = """\
@@ -90,14 +90,15 @@ def test_worst_of_two_devices(first_high):
     assert peak.device == peak_name
     assert peak.value == pytest.approx(2.2, abs=1e-6)
     assert peak.instant == pytest.approx(4.2 * NS, abs=0.2 * NS)
-    assert peak.over == 1
+    assert peak.over == {peak_name}
+    assert peak.margin_mv == pytest.approx(1e3 * (peak_limit("vgs", "n") - 2.2), abs=1e-3)
 
     held = results[("vgs", "held")]
     assert held.device == held_name
     assert held.value == pytest.approx(2.0, abs=1e-6)
     assert held.margin_mv == pytest.approx(1e3 * (HELD_LIMIT["vgs"] - 2.0), abs=1e-3)
     assert 12 * NS <= held.instant <= 14.2 * NS
-    assert held.over == 1
+    assert held.over == {held_name}
 
 
 def test_body_signs():
@@ -119,6 +120,28 @@ def test_body_signs():
     pmos = device("xp", "p", drain="mid", gate="mid", source="low", body="vdd")
     assert judge([nmos], columns, 0, t[-1])[("vbs", "peak")].value == pytest.approx(-0.9)
     assert judge([pmos], columns, 0, t[-1])[("vbs", "peak")].value == pytest.approx(-0.9)
+
+
+def test_peak_limits_not_below_held():
+    for key, held in HELD_LIMIT.items():
+        quantity, _, kind = key.partition("_")
+        assert peak_limit(quantity, kind or "n") >= held
+        assert peak_limit(quantity, kind or "n") >= CHAIN_PEAK[key]
+
+
+def test_chain_peaks():
+    t = grid()
+    columns = {"time": t, "vdd": np.full_like(t, 1.95), "in": pulse(t, 0.0, 2.0, 8 * NS, 1 * NS),
+               "out": pulse(t, 1.95, -0.05, 8 * NS, 1 * NS) + pulse(t, 0.0, 0.08, 2 * NS, 0.2 * NS)}
+    nmos = device("xn", "n", drain="out", gate="in", source="0", body="0")
+    pmos = device("xp", "p", drain="out", gate="in", source="vdd", body="vdd")
+    peaks = chain_peaks([nmos, pmos], columns, 5 * NS)
+    assert peaks["vgs"] == pytest.approx(2.0, abs=1e-6)
+    assert peaks["vds"] == pytest.approx(2.0, abs=1e-6)
+    assert peaks["vbs_n"] == pytest.approx(0.05, abs=1e-6)
+    assert peaks["vbs_p"] == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(MeasureError, match="lacks a device kind"):
+        chain_peaks([nmos], columns, 5 * NS)
 
 
 def test_missing_net_fails():

@@ -3,7 +3,6 @@
 # ==============================================================================
 import os
 import re
-import struct
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,8 +15,7 @@ from weilo.measure import MeasureError
 # Limits
 # ------------------------------------------------------------------------------
 HOLD_TIME = 1e-9
-HELD_LIMIT = {"vgs": 1.95, "vgd": 1.95, "vds": 1.95, "vbs": None}
-VBS_HELD_LIMIT = {"n": 0.3, "p": 0.1}
+HELD_LIMIT = {"vgs": 1.95, "vgd": 1.95, "vds": 1.95, "vbs_n": 0.3, "vbs_p": 0.1}
 
 # Peaks of five sky130_fd_sc_hd__inv_2 at fanout four on their own edges at ff
 # and 1.95 V, rounded down to the mV. Runs: signoff sim signoff/weilo.toml
@@ -28,16 +26,17 @@ VBS_HELD_LIMIT = {"n": 0.3, "p": 0.1}
 CHAIN_PEAK = {"vgs": 2.012, "vgd": 2.012, "vds": 1.997, "vbs_n": 0.032, "vbs_p": 0.047}
 
 
-def peak_limit(quantity, kind):
-    if quantity == "vbs":
-        return max(CHAIN_PEAK[f"vbs_{kind}"], VBS_HELD_LIMIT[kind])
-    return max(CHAIN_PEAK[quantity], HELD_LIMIT[quantity])
+def limit_key(quantity, kind):
+    return f"vbs_{kind}" if quantity == "vbs" else quantity
 
 
 def held_limit(quantity, kind):
-    if quantity == "vbs":
-        return VBS_HELD_LIMIT[kind]
-    return HELD_LIMIT[quantity]
+    return HELD_LIMIT[limit_key(quantity, kind)]
+
+
+def peak_limit(quantity, kind):
+    key = limit_key(quantity, kind)
+    return max(CHAIN_PEAK[key], HELD_LIMIT[key])
 
 
 QUANTITIES = ("vgs", "vgd", "vds", "vbs")
@@ -366,7 +365,7 @@ class Worst:
     value: float
     instant: float
     device: str
-    over: int
+    over: set
 
 
 def judge(devices, columns, start, stop):
@@ -387,23 +386,24 @@ def judge(devices, columns, start, stop):
         # peaks
         margins = [(1e3 * (peak_limit(name, device.kind) - value), value, instant, device)
                    for value, instant, device, _ in traces]
-        over = sum(margin < 0 for margin, *_ in margins)
+        over = {device.path for margin, _, _, device in margins if margin < 0}
         margin, value, instant, device = min(margins, key=lambda item: item[0])
         results[(name, "peak")] = Worst(margin, value, instant, device.path, over)
 
         # held levels, skipping devices whose peak cannot beat the worst so far
         traces.sort(key=lambda item: item[0] - held_limit(name, item[2].kind), reverse=True)
         worst = None
-        over = 0
+        over = set()
         for peak, _, device, y in traces:
             limit = held_limit(name, device.kind)
             if worst is not None and peak - limit < -worst.margin_mv / 1e3 and peak <= limit:
                 break
             level, instant = held_level(t, y)
             margin = 1e3 * (limit - level)
-            over += margin < 0
+            if margin < 0:
+                over.add(device.path)
             if worst is None or margin < worst.margin_mv:
-                worst = Worst(margin, level, instant, device.path, 0)
+                worst = Worst(margin, level, instant, device.path, set())
         worst.over = over
         results[(name, "held")] = worst
     return results
@@ -446,9 +446,12 @@ def report(devices, columns, start, stop, switch_cell="sample_switch"):
             stem = f"{group}_{name}_{form}"
             figures.append((f"{stem}_margin_mv", worst.margin_mv))
             figures.append((f"{stem}_us", worst.instant * 1e6))
-            figures.append((f"{stem}_over", worst.over))
+            figures.append((f"{stem}_over", len(worst.over)))
             lines.append(f"{stem:22s} margin {worst.margin_mv:9.1f} mV  value {worst.value:7.4f} V"
-                         f"  at {worst.instant * 1e6:9.4f} us  {worst.device}  ({worst.over} over)")
+                         f"  at {worst.instant * 1e6:9.4f} us  {worst.device}  ({len(worst.over)} over)")
+        for form in ("held", "peak"):
+            over = set().union(*(worst.over for (_, kind), worst in results.items() if kind == form))
+            figures.append((f"{group}_{form}_devices_over", len(over)))
         figures.append((f"{group}_devices", len(members)))
     return figures, lines
 
@@ -462,7 +465,7 @@ def chain_peaks(devices, columns, start):
     peaks = {}
     for name in QUANTITIES:
         for device in devices:
-            key = f"vbs_{device.kind}" if name == "vbs" else name
+            key = limit_key(name, device.kind)
             value = float(np.max(np.asarray(quantity(device, name, columns))[inside]))
             peaks[key] = max(peaks.get(key, -np.inf), value)
     if set(peaks) != set(CHAIN_PEAK):
