@@ -23,7 +23,7 @@ cw m vss 1f
 .ends
 """
 RUN = """\
-* run
+buffer deck with a title line
 .include cells.spice
 vdd vdd 0 1.8
 xb in out vdd 0 buf

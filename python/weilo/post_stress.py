@@ -69,11 +69,11 @@ class Subckt:
     lines: list
 
 
-def logical_lines(path, root, seen=None):
+def logical_lines(path, root, seen=None, title=False):
     """Lines of a SPICE file with continuations joined and includes expanded.
 
     Paths already in seen are not read, so a caller can leave out a file that
-    the netlist includes.
+    the netlist includes. A deck's first line is its title.
     """
     path = Path(path)
     seen = set() if seen is None else seen
@@ -85,7 +85,8 @@ def logical_lines(path, root, seen=None):
 
     joined = []
     in_control = False
-    for raw in path.read_text().splitlines():
+    text = path.read_text().splitlines()
+    for raw in text[1:] if title else text:
         line = raw.strip()
         if not line or line.startswith("*"):
             continue
@@ -129,32 +130,35 @@ def tokens(line):
     return words
 
 
-def read_netlist(paths, root, leave_out=()):
-    """Top-level lines and subcircuits of the given files."""
+def read_netlist(deck, root, cells=(), leave_out=()):
+    """Top-level lines of a deck, and the subcircuits of the deck and cell files."""
     top = []
     subckts = {}
     current = None
     globals_ = set(GROUND)
     seen = {Path(path).resolve() for path in leave_out}
-    for path in paths:
-        for line in logical_lines(path, root, seen):
-            lower = line.lower()
-            if lower.startswith(".subckt"):
-                words = tokens(line)
-                if len(words) < 2:
-                    raise MeasureError(f"unparsed subcircuit line: {line}")
-                current = Subckt(words[1], words[2:], [])
-                subckts[current.name] = current
-            elif lower.startswith(".ends"):
-                current = None
-            elif lower.startswith(".global"):
-                globals_.update(word.lower() for word in line.split()[1:])
-            elif lower.startswith("."):
-                continue
-            elif current is not None:
-                current.lines.append(line)
-            else:
-                top.append(line)
+    lines = []
+    for path in cells:
+        lines += logical_lines(path, root, seen)
+    lines += logical_lines(deck, root, seen, title=True)
+    for line in lines:
+        lower = line.lower()
+        if lower.startswith(".subckt"):
+            words = tokens(line)
+            if len(words) < 2:
+                raise MeasureError(f"unparsed subcircuit line: {line}")
+            current = Subckt(words[1], words[2:], [])
+            subckts[current.name] = current
+        elif lower.startswith(".ends"):
+            current = None
+        elif lower.startswith(".global"):
+            globals_.update(word.lower() for word in line.split()[1:])
+        elif lower.startswith("."):
+            continue
+        elif current is not None:
+            current.lines.append(line)
+        else:
+            top.append(line)
     return top, subckts, globals_
 
 
@@ -209,7 +213,7 @@ def flatten(top, subckts, globals_, keep_standard_cells=False):
 
 def run_devices(folder, root, keep_standard_cells=False):
     folder = Path(folder)
-    top, subckts, globals_ = read_netlist([folder / "cells.spice", folder / "run.sp"], root)
+    top, subckts, globals_ = read_netlist(folder / "run.sp", root)
     return flatten(top, subckts, globals_, keep_standard_cells)
 
 

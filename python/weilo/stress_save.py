@@ -12,7 +12,7 @@ PER_LINE = 6
 
 
 def save_lines(deck, cells, output, root):
-    top, subckts, globals_ = read_netlist(list(cells) + [deck], root, leave_out=[output])
+    top, subckts, globals_ = read_netlist(deck, root, cells, leave_out=[output])
     devices, skipped = flatten(top, subckts, globals_)
     nets = sorted(set(terminal_nets(devices)) | set(WINDOW_NETS))
     lines = [f"* {len(devices)} MOSFETs of the analog cells, {len(nets)} nets,"
