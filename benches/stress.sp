@@ -81,11 +81,14 @@ cva valid 0 10f
 * overshoot as far as the bench's peak limits allow.
 .include $ROOT/build/stress/stress_save.spice
 
+* Nothing is stored before tsave, late in the first conversion, to keep the
+* raw file small.
 .tran 1n {tstop} {tsave} 10n
 
 .control
 set num_threads=1
 set filetype=binary
+* KLU stays out of the shared [spice] options, because it breaks .noise.
 option klu
 option bypass=1
 run

@@ -506,7 +506,8 @@ def main():
         return 1
 
     header = [f"judged window {start * 1e6:.4f} to {stop * 1e6:.4f} us, "
-              f"{len(devices)} MOSFETs, {len(skipped)} standard cells left out"]
+              f"{len(devices)} MOSFETs, {len(skipped)} standard cells left out",
+              "a peak is timed at its instant, a held level at the start of its 1 ns"]
     # signoff ignores lines without an equals sign, so the devices can be named there
     (folder / "stress_report.txt").write_text("\n".join(header + lines) + "\n")
     for line in header + lines:
