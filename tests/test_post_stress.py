@@ -7,6 +7,7 @@ import pytest
 from weilo.measure import MeasureError
 from weilo.post_stress import (CHAIN_PEAK, HELD_LIMIT, Device, chain_peaks, held_level, judge,
                                judged_window, peak_limit, read_raw, run_devices, write_raw)
+from weilo.stress_save import save_lines
 
 NS = 1e-9
 CELLS = """\
@@ -227,3 +228,14 @@ def test_garbled_raw_fails(tmp_path):
     (tmp_path / "b.raw").write_bytes(text)
     with pytest.raises(MeasureError, match="garbled"):
         read_raw(tmp_path / "b.raw")
+
+
+def test_save_list(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    deck = tmp_path / "deck.sp"
+    deck.write_text(RUN.replace(".include cells.spice", ".include save.spice"))
+    lines = save_lines(deck, [tmp_path / "cells.spice"], tmp_path / "save.spice", tmp_path)
+    saved = " ".join(lines[1:])
+    for net in ("in", "out", "vdd", "xb.m", "xadc.samp"):
+        assert f"v({net})" in saved
+    assert "v(0)" not in saved
