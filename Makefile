@@ -7,7 +7,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIGNOFF   := signoff/weilo.toml
 export PYTHONPATH := $(CURDIR)/python
 
-CELLS     := sample_switch cdac_array gain_switch cdac_driver preamp strongarm_latch bias_mirror
+CELLS     := sample_switch cdac_array gain_switch cdac_driver gain_driver preamp strongarm_latch bias_mirror
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists logic layout extraction plots logic-sim logic-reset logic-flow dc8 crossings test \

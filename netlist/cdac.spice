@@ -39,58 +39,44 @@ cw_g8    g8    vss  5f
 cw_g7    g7    vss  5f
 
 * ------------------------------------------------------------------------------
-* Binary drivers, repeated so that every step settles to 0.1 LSB in 50 ns
+* Binary and termination drivers
 * ------------------------------------------------------------------------------
-* instance   in     enb  out    vref  vdd  vss
-xd8a         d8     vss  b8     vref  vdd  vss  cdac_driver
-xd8b         d8     vss  b8     vref  vdd  vss  cdac_driver
-xd8c         d8     vss  b8     vref  vdd  vss  cdac_driver
-xd8d         d8     vss  b8     vref  vdd  vss  cdac_driver
-xd8e         d8     vss  b8     vref  vdd  vss  cdac_driver
-xd8f         d8     vss  b8     vref  vdd  vss  cdac_driver
-xd8g         d8     vss  b8     vref  vdd  vss  cdac_driver
-xd8h         d8     vss  b8     vref  vdd  vss  cdac_driver
-xd8i         d8     vss  b8     vref  vdd  vss  cdac_driver
-xd8j         d8     vss  b8     vref  vdd  vss  cdac_driver
-xd8k         d8     vss  b8     vref  vdd  vss  cdac_driver
-xd8l         d8     vss  b8     vref  vdd  vss  cdac_driver
-xd7a         d7     vss  b7     vref  vdd  vss  cdac_driver
-xd7b         d7     vss  b7     vref  vdd  vss  cdac_driver
-xd7c         d7     vss  b7     vref  vdd  vss  cdac_driver
-xd7d         d7     vss  b7     vref  vdd  vss  cdac_driver
-xd7e         d7     vss  b7     vref  vdd  vss  cdac_driver
-xd7f         d7     vss  b7     vref  vdd  vss  cdac_driver
-xd7g         d7     vss  b7     vref  vdd  vss  cdac_driver
-xd7h         d7     vss  b7     vref  vdd  vss  cdac_driver
-xd6a         d6     vss  b6     vref  vdd  vss  cdac_driver
-xd6b         d6     vss  b6     vref  vdd  vss  cdac_driver
-xd6c         d6     vss  b6     vref  vdd  vss  cdac_driver
-xd6d         d6     vss  b6     vref  vdd  vss  cdac_driver
-xd5a         d5     vss  b5     vref  vdd  vss  cdac_driver
-xd5b         d5     vss  b5     vref  vdd  vss  cdac_driver
-xd4          d4     vss  b4     vref  vdd  vss  cdac_driver
-xd3          d3     vss  b3     vref  vdd  vss  cdac_driver
-xd2          d2     vss  b2     vref  vdd  vss  cdac_driver
-xd1          d1     vss  b1     vref  vdd  vss  cdac_driver
-xd0          d0     vss  b0     vref  vdd  vss  cdac_driver
-xdt          dt     vss  bt     vref  vdd  vss  cdac_driver
+* The finger counts follow the capacitance, one PMOS finger a Cu and one NMOS
+* finger a 4 Cu at b7, with a pre-driver finger for each 32 Cu. Each trial moves
+* two neighbouring plates against each other, and the top plate then loads the
+* smaller one by (1 + C/2Ct)/(1 - C/2Ct) against the larger, 5/3 for b8 and b7.
+* So b8 gets 0.6 of its share and the bits below b7 get 1.3 to 1.6 times
+* theirs, and both plates of every pair move together.
+* instance   in     out    vref  vdd  vss               nn    np     nd
+xd8          d8     b8     vref  vdd  vss  cdac_driver  nn=38 np=152 nd=5
+xd7          d7     b7     vref  vdd  vss  cdac_driver  nn=32 np=126 nd=4
+xd6          d6     b6     vref  vdd  vss  cdac_driver  nn=21 np=83  nd=3
+xd5          d5     b5     vref  vdd  vss  cdac_driver  nn=12 np=47  nd=2
+xd4          d4     b4     vref  vdd  vss  cdac_driver  nn=6  np=25  nd=1
+xd3          d3     b3     vref  vdd  vss  cdac_driver  nn=3  np=13  nd=1
+xd2          d2     b2     vref  vdd  vss  cdac_driver  nn=2  np=6   nd=1
+xd1          d1     b1     vref  vdd  vss  cdac_driver  nn=1  np=3   nd=1
+xd0          d0     b0     vref  vdd  vss  cdac_driver  nn=1  np=2   nd=1
+xdt          dt     bt     vref  vdd  vss  cdac_driver  nn=1  np=2   nd=1
 
 * ------------------------------------------------------------------------------
 * Trim drivers
 * ------------------------------------------------------------------------------
-xt8_2        tr8_2  vss  t8_2   vref  vdd  vss  cdac_driver
-xt8_1        tr8_1  vss  t8_1   vref  vdd  vss  cdac_driver
-xt8_0        tr8_0  vss  t8_0   vref  vdd  vss  cdac_driver
-xt7_2        tr7_2  vss  t7_2   vref  vdd  vss  cdac_driver
-xt7_1        tr7_1  vss  t7_1   vref  vdd  vss  cdac_driver
-xt7_0        tr7_0  vss  t7_0   vref  vdd  vss  cdac_driver
+* The smallest driver, since a trim plate is at most a quarter of a Cu
+xt8_2        tr8_2  t8_2   vref  vdd  vss  cdac_driver  nn=1  np=1   nd=1
+xt8_1        tr8_1  t8_1   vref  vdd  vss  cdac_driver  nn=1  np=1   nd=1
+xt8_0        tr8_0  t8_0   vref  vdd  vss  cdac_driver  nn=1  np=1   nd=1
+xt7_2        tr7_2  t7_2   vref  vdd  vss  cdac_driver  nn=1  np=1   nd=1
+xt7_1        tr7_1  t7_1   vref  vdd  vss  cdac_driver  nn=1  np=1   nd=1
+xt7_0        tr7_0  t7_0   vref  vdd  vss  cdac_driver  nn=1  np=1   nd=1
 
 * ------------------------------------------------------------------------------
 * Gain-unit drivers
 * ------------------------------------------------------------------------------
-* Tristated while samp is high, so the gain units sample vin through their own
-* switches; the enable delay inside the driver lets the sample switch open first.
-xg8          d8     samp g8     vref  vdd  vss  cdac_driver
-xg7          d7     samp g7     vref  vdd  vss  cdac_driver
+* Off while samp is high, so the gain units sample vin through their own
+* switches. The enable inside the driver lags samp, so the sample switch
+* opens first.
+xg8          d8     samp   g8     vref  vdd  vss  gain_driver
+xg7          d7     samp   g7     vref  vdd  vss  gain_driver
 
 .ends cdac
