@@ -207,22 +207,11 @@ spiceprefix=X
 }
 C {lab_pin.sym} 920 70 2 0 {name=l63 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 880 100 0 0 {name=l64 sig_type=std_logic lab=b}
-C {lab_pin.sym} 920 130 2 0 {name=l65 sig_type=std_logic lab=pn}
+C {lab_pin.sym} 920 130 2 0 {name=l65 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 920 100 2 0 {name=l66 sig_type=std_logic lab=vss}
 T {minimum} 970 120 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MNP
-L=0.15
-W=0.42
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 920 170 2 0 {name=l67 sig_type=std_logic lab=pn}
-C {lab_pin.sym} 880 200 0 0 {name=l68 sig_type=std_logic lab=en}
-C {lab_pin.sym} 920 230 2 0 {name=l69 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 200 2 0 {name=l70 sig_type=std_logic lab=vss}
-T {minimum} 970 220 0 0 0.25 0.25 {}
+T {MNQ pulls pg down into enb, which sits at vdd while disabled. A series enable} 600 250 0 0 0.25 0.25 {}
+T {device here left a node that the falling en and b kicked to -0.27 V.} 600 275 0 0 0.25 0.25 {}
 T {NMOS gate, held at vss while disabled} 1200 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=MPR
 L=0.15
@@ -232,10 +221,10 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 -130 2 0 {name=l71 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1280 -100 0 0 {name=l72 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1320 -70 2 0 {name=l73 sig_type=std_logic lab=nm}
-C {lab_pin.sym} 1320 -100 2 0 {name=l74 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 -130 2 0 {name=l67 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1280 -100 0 0 {name=l68 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1320 -70 2 0 {name=l69 sig_type=std_logic lab=nm}
+C {lab_pin.sym} 1320 -100 2 0 {name=l70 sig_type=std_logic lab=vdd}
 T {twice minimum, in series} 1370 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPS
 L=0.15
@@ -245,10 +234,10 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 -30 2 0 {name=l75 sig_type=std_logic lab=nm}
-C {lab_pin.sym} 1280 0 0 0 {name=l76 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1320 30 2 0 {name=l77 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 1320 0 2 0 {name=l78 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 -30 2 0 {name=l71 sig_type=std_logic lab=nm}
+C {lab_pin.sym} 1280 0 0 0 {name=l72 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1320 30 2 0 {name=l73 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 1320 0 2 0 {name=l74 sig_type=std_logic lab=vdd}
 T {twice minimum, in series} 1370 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MNS
 L=0.15
@@ -258,10 +247,10 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 70 2 0 {name=l79 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 1280 100 0 0 {name=l80 sig_type=std_logic lab=b}
-C {lab_pin.sym} 1320 130 2 0 {name=l81 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1320 100 2 0 {name=l82 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 70 2 0 {name=l75 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 1280 100 0 0 {name=l76 sig_type=std_logic lab=b}
+C {lab_pin.sym} 1320 130 2 0 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 100 2 0 {name=l78 sig_type=std_logic lab=vss}
 T {minimum} 1370 120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MNR
 L=0.15
@@ -271,35 +260,35 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1520 70 2 0 {name=l83 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 1480 100 0 0 {name=l84 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1520 130 2 0 {name=l85 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 100 2 0 {name=l86 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 70 2 0 {name=l79 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 1480 100 0 0 {name=l80 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1520 130 2 0 {name=l81 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 100 2 0 {name=l82 sig_type=std_logic lab=vss}
 T {minimum} 1570 120 0 0 0.25 0.25 {}
 T {output stage, sized as a 2 Cu bit} 1800 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -100 0 0 {name=MPO
 L=0.15
-W=1.4
-nf=2
+W=4.2
+nf=6
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 -130 2 0 {name=l87 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1880 -100 0 0 {name=l88 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1920 -70 2 0 {name=l89 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1920 -100 2 0 {name=l90 sig_type=std_logic lab=vdd}
-T {two fingers of 0.7 um, well on vdd, so a plate at the input forward-biases nothing} 1970 -80 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1920 -130 2 0 {name=l83 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1880 -100 0 0 {name=l84 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1920 -70 2 0 {name=l85 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1920 -100 2 0 {name=l86 sig_type=std_logic lab=vdd}
+T {six fingers of 0.7 um, well on vdd, so a plate at the input forward-biases nothing} 1970 -80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=MNO
 L=0.15
-W=0.5
-nf=1
+W=1.5
+nf=3
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1920 -30 2 0 {name=l91 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1880 0 0 0 {name=l92 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 1920 30 2 0 {name=l93 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1920 0 2 0 {name=l94 sig_type=std_logic lab=vss}
-T {one finger of 0.5 um} 1970 20 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1920 -30 2 0 {name=l87 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1880 0 0 0 {name=l88 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 1920 30 2 0 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 0 2 0 {name=l90 sig_type=std_logic lab=vss}
+T {three fingers of 0.5 um} 1970 20 0 0 0.25 0.25 {}
