@@ -97,6 +97,10 @@ cva valid 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* KLU and device bypass halve the run time. They stay out of the shared
+* spice options because KLU breaks .noise.
+option klu
+option bypass=1
 run
 wrdata dc8.txt v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc

@@ -59,6 +59,10 @@ cva valid 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* KLU and device bypass halve the run time. They stay out of the shared
+* spice options because KLU breaks .noise.
+option klu
+option bypass=1
 run
 wrdata power.txt v(vdd) i(vdd) v(vrs) i(vrefs) v(cks) i(vclk) v(xadc.top_p) v(xadc.top_n) v(xadc.samp) v(xadc.cmp_clk) v(valid)
 .endc
