@@ -5,16 +5,21 @@ V {}
 S {}
 E {}
 T {==============================================================================
-strongarm_latch.sch    StrongARM latch with NAND set-reset output
+strongarm_latch.sch    StrongARM latch with ratioed set-reset output
 ==============================================================================} 0 -1100 0 0 0.3 0.3 {}
 T {StrongARM core} 240 -960 0 0 0.3 0.3 {}
 T {Set-reset latch and output} 1100 -960 0 0 0.3 0.3 {}
 T {Minimum length for speed. The input pair is 2 um wide
 to keep its offset a few mV, which the preamplifier
 divides by its gain. Reset devices 0.5 um.} 240 -180 0 0 0.2 0.2 {}
-T {ap and an drive the grounded NMOS of each NAND. On the
-stacked device the gate capacitance would depend on the
-held state, and the latch would favour its last decision.
+T {ap and an each see one inverter, so their load does
+not depend on the held decision. The set-reset stage has
+no stacked devices: sp and sn pull q or qb down against
+weak cross-coupled inverters, and no inner node can float.
+The set devices are narrow because their gate-drain
+coupling kicks a low q or qb below ground when sp or sn
+falls at reset. The keepers are 0.5 um long so that a
+set device overpowers them at every corner.
 dec is taken through an inverter from qb, with an equal
 inverter on q, so both sides see the same load.} 1100 -180 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 40 -1000 0 0 {name=p1 lab=inp}
@@ -179,9 +184,21 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 -800 0 0 {name=l49 lab=ap}
 C {devices/lab_pin.sym} 1160 -830 0 1 {name=l50 lab=vdd}
-C {devices/lab_pin.sym} 1160 -770 0 1 {name=l51 lab=q}
+C {devices/lab_pin.sym} 1160 -770 0 1 {name=l51 lab=sp}
 C {devices/lab_pin.sym} 1160 -800 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -800 0 0 {name=M12
+C {sky130_fd_pr/nfet_01v8.sym} 1140 -660 0 0 {name=M12
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -660 0 0 {name=l53 lab=ap}
+C {devices/lab_pin.sym} 1160 -690 0 1 {name=l54 lab=sp}
+C {devices/lab_pin.sym} 1160 -630 0 1 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 1160 -660 0 1 {name=l56 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -800 0 0 {name=M13
 L=0.15
 W=0.42
 nf=1
@@ -189,95 +206,35 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -800 0 0 {name=l53 lab=qb}
-C {devices/lab_pin.sym} 1260 -830 0 1 {name=l54 lab=vdd}
-C {devices/lab_pin.sym} 1260 -770 0 1 {name=l55 lab=q}
-C {devices/lab_pin.sym} 1260 -800 0 1 {name=l56 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 -660 0 0 {name=M13
+C {devices/lab_pin.sym} 1240 -800 0 0 {name=l57 lab=an}
+C {devices/lab_pin.sym} 1280 -830 0 1 {name=l58 lab=vdd}
+C {devices/lab_pin.sym} 1280 -770 0 1 {name=l59 lab=sn}
+C {devices/lab_pin.sym} 1280 -800 0 1 {name=l60 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -660 0 0 {name=M14
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -660 0 0 {name=l57 lab=qb}
-C {devices/lab_pin.sym} 1160 -690 0 1 {name=l58 lab=q}
-C {devices/lab_pin.sym} 1160 -630 0 1 {name=l59 lab=sq}
-C {devices/lab_pin.sym} 1160 -660 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 -540 0 0 {name=M14
-L=0.15
-W=0.84
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1120 -540 0 0 {name=l61 lab=ap}
-C {devices/lab_pin.sym} 1160 -570 0 1 {name=l62 lab=sq}
-C {devices/lab_pin.sym} 1160 -510 0 1 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 1160 -540 0 1 {name=l64 lab=vss}
+C {devices/lab_pin.sym} 1240 -660 0 0 {name=l61 lab=an}
+C {devices/lab_pin.sym} 1280 -690 0 1 {name=l62 lab=sn}
+C {devices/lab_pin.sym} 1280 -630 0 1 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 1280 -660 0 1 {name=l64 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -800 0 0 {name=M15
-L=0.15
+L=0.5
 W=0.42
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 -800 0 0 {name=l65 lab=an}
+C {devices/lab_pin.sym} 1380 -800 0 0 {name=l65 lab=q}
 C {devices/lab_pin.sym} 1420 -830 0 1 {name=l66 lab=vdd}
 C {devices/lab_pin.sym} 1420 -770 0 1 {name=l67 lab=qb}
 C {devices/lab_pin.sym} 1420 -800 0 1 {name=l68 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -800 0 0 {name=M16
-L=0.15
-W=0.42
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1480 -800 0 0 {name=l69 lab=q}
-C {devices/lab_pin.sym} 1520 -830 0 1 {name=l70 lab=vdd}
-C {devices/lab_pin.sym} 1520 -770 0 1 {name=l71 lab=qb}
-C {devices/lab_pin.sym} 1520 -800 0 1 {name=l72 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -660 0 0 {name=M17
-L=0.15
-W=0.84
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1380 -660 0 0 {name=l73 lab=q}
-C {devices/lab_pin.sym} 1420 -690 0 1 {name=l74 lab=qb}
-C {devices/lab_pin.sym} 1420 -630 0 1 {name=l75 lab=sqb}
-C {devices/lab_pin.sym} 1420 -660 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -540 0 0 {name=M18
-L=0.15
-W=0.84
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1380 -540 0 0 {name=l77 lab=an}
-C {devices/lab_pin.sym} 1420 -570 0 1 {name=l78 lab=sqb}
-C {devices/lab_pin.sym} 1420 -510 0 1 {name=l79 lab=vss}
-C {devices/lab_pin.sym} 1420 -540 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 -800 0 0 {name=M19
-L=0.15
-W=0.84
-nf=1
-mult=1
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1640 -800 0 0 {name=l81 lab=qb}
-C {devices/lab_pin.sym} 1680 -830 0 1 {name=l82 lab=vdd}
-C {devices/lab_pin.sym} 1680 -770 0 1 {name=l83 lab=dec}
-C {devices/lab_pin.sym} 1680 -800 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 -660 0 0 {name=M20
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -660 0 0 {name=M16
 L=0.15
 W=0.42
 nf=1
@@ -285,23 +242,23 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1640 -660 0 0 {name=l85 lab=qb}
-C {devices/lab_pin.sym} 1680 -690 0 1 {name=l86 lab=dec}
-C {devices/lab_pin.sym} 1680 -630 0 1 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 1680 -660 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -800 0 0 {name=M21
-L=0.15
-W=0.84
+C {devices/lab_pin.sym} 1380 -660 0 0 {name=l69 lab=q}
+C {devices/lab_pin.sym} 1420 -690 0 1 {name=l70 lab=qb}
+C {devices/lab_pin.sym} 1420 -630 0 1 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 1420 -660 0 1 {name=l72 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -800 0 0 {name=M17
+L=0.5
+W=0.42
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1780 -800 0 0 {name=l89 lab=q}
-C {devices/lab_pin.sym} 1820 -830 0 1 {name=l90 lab=vdd}
-C {devices/lab_pin.sym} 1820 -770 0 1 {name=l91 lab=decb}
-C {devices/lab_pin.sym} 1820 -800 0 1 {name=l92 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -660 0 0 {name=M22
+C {devices/lab_pin.sym} 1500 -800 0 0 {name=l73 lab=qb}
+C {devices/lab_pin.sym} 1540 -830 0 1 {name=l74 lab=vdd}
+C {devices/lab_pin.sym} 1540 -770 0 1 {name=l75 lab=q}
+C {devices/lab_pin.sym} 1540 -800 0 1 {name=l76 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 -660 0 0 {name=M18
 L=0.15
 W=0.42
 nf=1
@@ -309,7 +266,79 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1780 -660 0 0 {name=l93 lab=q}
-C {devices/lab_pin.sym} 1820 -690 0 1 {name=l94 lab=decb}
-C {devices/lab_pin.sym} 1820 -630 0 1 {name=l95 lab=vss}
-C {devices/lab_pin.sym} 1820 -660 0 1 {name=l96 lab=vss}
+C {devices/lab_pin.sym} 1500 -660 0 0 {name=l77 lab=qb}
+C {devices/lab_pin.sym} 1540 -690 0 1 {name=l78 lab=q}
+C {devices/lab_pin.sym} 1540 -630 0 1 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 1540 -660 0 1 {name=l80 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -540 0 0 {name=M19
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 -540 0 0 {name=l81 lab=sp}
+C {devices/lab_pin.sym} 1420 -570 0 1 {name=l82 lab=qb}
+C {devices/lab_pin.sym} 1420 -510 0 1 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 1420 -540 0 1 {name=l84 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 -540 0 0 {name=M20
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1500 -540 0 0 {name=l85 lab=sn}
+C {devices/lab_pin.sym} 1540 -570 0 1 {name=l86 lab=q}
+C {devices/lab_pin.sym} 1540 -510 0 1 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 1540 -540 0 1 {name=l88 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 -800 0 0 {name=M21
+L=0.15
+W=0.84
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1640 -800 0 0 {name=l89 lab=qb}
+C {devices/lab_pin.sym} 1680 -830 0 1 {name=l90 lab=vdd}
+C {devices/lab_pin.sym} 1680 -770 0 1 {name=l91 lab=dec}
+C {devices/lab_pin.sym} 1680 -800 0 1 {name=l92 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 -660 0 0 {name=M22
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1640 -660 0 0 {name=l93 lab=qb}
+C {devices/lab_pin.sym} 1680 -690 0 1 {name=l94 lab=dec}
+C {devices/lab_pin.sym} 1680 -630 0 1 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 1680 -660 0 1 {name=l96 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -800 0 0 {name=M23
+L=0.15
+W=0.84
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 -800 0 0 {name=l97 lab=q}
+C {devices/lab_pin.sym} 1820 -830 0 1 {name=l98 lab=vdd}
+C {devices/lab_pin.sym} 1820 -770 0 1 {name=l99 lab=decb}
+C {devices/lab_pin.sym} 1820 -800 0 1 {name=l100 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -660 0 0 {name=M24
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 -660 0 0 {name=l101 lab=q}
+C {devices/lab_pin.sym} 1820 -690 0 1 {name=l102 lab=decb}
+C {devices/lab_pin.sym} 1820 -630 0 1 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 1820 -660 0 1 {name=l104 lab=vss}
