@@ -12,14 +12,14 @@ T {Set-reset latch and output} 1100 -960 0 0 0.3 0.3 {}
 T {Minimum length for speed. The input pair is 2 um wide
 to keep its offset a few mV, which the preamplifier
 divides by its gain. Reset devices 0.5 um.} 240 -180 0 0 0.2 0.2 {}
-T {ap and an each see one inverter, so their load does
-not depend on the held decision. The set-reset stage has
-no stacked devices: sp and sn pull q or qb down against
-weak cross-coupled inverters, and no inner node can float.
-The set devices are narrow because their gate-drain
-coupling kicks a low q or qb below ground when sp or sn
-falls at reset. The keepers are 0.5 um long so that a
-set device overpowers them at every corner.
+T {ap and an each drive one minimum inverter, so their load
+is small and does not depend on the held decision. The
+set-reset stage has no stacked devices: sp and sn pull q or
+qb down against weak cross-coupled inverters, so no inner
+node is left floating. The set devices are minimum width,
+because their gate-drain coupling kicks a low q or qb below
+ground when sp or sn falls at reset. The keepers are 0.5 um
+long so that a set device overpowers them at every corner.
 dec is taken through an inverter from qb, with an equal
 inverter on q, so both sides see the same load.} 1100 -180 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 40 -1000 0 0 {name=p1 lab=inp}
