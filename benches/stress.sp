@@ -76,10 +76,12 @@ cva valid 0 10f
 * Saved nets
 * ------------------------------------------------------------------------------
 * Every terminal net of the analog cells' MOSFETs and samp, typed out by make
-* from the netlists. The standard cells of sar_logic are left out, because
+* from the netlists, and the outputs, which must read 1023 and 0 in the judged
+* conversions. The standard cells of sar_logic are left out, because
 * the kit characterises them only up to a 1.95 V supply and their own edges
 * overshoot as far as the bench's peak limits allow.
 .include $ROOT/build/stress/stress_save.spice
+.save v(valid) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 
 * Nothing is stored before tsave, late in the first conversion, to keep the
 * raw file small.

@@ -6,7 +6,8 @@ import pytest
 
 from weilo.measure import MeasureError
 from weilo.post_stress import (CHAIN_PEAK, HELD_LIMIT, Device, chain_peaks, held_level, judge,
-                               judged_window, peak_limit, read_raw, run_devices, write_raw)
+                               judged_codes, judged_window, peak_limit, read_raw, run_devices,
+                               write_raw)
 from weilo.stress_save import save_lines
 
 NS = 1e-9
@@ -168,6 +169,40 @@ def test_window_needs_two_conversions(stop):
     t = np.linspace(0, stop, 100 * stop + 1)
     with pytest.raises(MeasureError):
         judged_window(t, ((t % 6) > 4).astype(float) * 1.8, 0.9)
+
+
+def outputs(codes, rises, t):
+    """valid pulses of 1 unit after each rise, data bits holding each code until the next."""
+    columns = {"time": t, "valid": np.zeros_like(t)}
+    for rise in rises:
+        columns["valid"] += 1.8 * ((t >= rise) & (t < rise + 1))
+    for bit in range(10):
+        level = np.zeros_like(t)
+        for code, rise in zip(codes, rises):
+            level = np.where(t >= rise, 1.8 * ((code >> bit) & 1), level)
+        columns[f"d{bit}"] = level
+    return columns
+
+
+def test_judged_codes():
+    t = np.linspace(0, 20, 20001)
+    columns = outputs([0, 1023, 0], [4.02, 10.01, 16.03], t)
+    assert judged_codes(columns, 4.005, 16.005, 0.9) == [1023, 0]
+
+
+@pytest.mark.parametrize("codes", [[0, 1023, 1], [0, 1022, 0], [1023, 0, 1023]])
+def test_wrong_codes_fail(codes):
+    t = np.linspace(0, 20, 20001)
+    with pytest.raises(MeasureError):
+        judged_codes(outputs(codes, [4.02, 10.01, 16.03], t), 4.005, 16.005, 0.9)
+
+
+def test_missing_output_fails():
+    t = np.linspace(0, 20, 20001)
+    columns = outputs([0, 1023, 0], [4.02, 10.01, 16.03], t)
+    del columns["d3"]
+    with pytest.raises(MeasureError):
+        judged_codes(columns, 4.005, 16.005, 0.9)
 
 
 # ------------------------------------------------------------------------------

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from weilo.measure import MeasureError
+from weilo.measure import MeasureError, sample_codes
 
 # ------------------------------------------------------------------------------
 # Limits
@@ -40,6 +40,8 @@ def peak_limit(quantity, kind):
 
 
 QUANTITIES = ("vgs", "vgd", "vds", "vbs")
+DATA_BITS = [f"d{bit}" for bit in range(9, -1, -1)]
+JUDGED_CODES = (1023, 0)
 CHAIN_START = 5e-9
 MOSFET = re.compile(r"sky130_fd_pr__(?:special_)?([np])fet_01v8(_lvt|_hvt)?$")
 PASSIVE = re.compile(r"sky130_fd_pr__(cap_mim|res_)")
@@ -477,6 +479,23 @@ def chain_peaks(devices, columns, start):
     return peaks
 
 
+def judged_codes(columns, start, stop, threshold):
+    """Codes loaded at the ends of the judged conversions, which must be full scale."""
+    missing = [name for name in ["valid"] + DATA_BITS if name not in columns]
+    if missing:
+        raise MeasureError(f"data outputs not saved: {missing}")
+    time = columns["time"]
+    codes = sample_codes(time, columns["valid"], [columns[name] for name in DATA_BITS], threshold)
+    # valid rises on the edge that closes a conversion, as samp does, so each
+    # rise is placed by the middle of the conversion that it closes
+    rises = time[1:][np.diff((columns["valid"] > threshold).astype(int)) > 0]
+    half = (stop - start) / 4
+    judged = [code for code, rise in zip(codes, rises) if start + half < rise < stop + half]
+    if tuple(judged) != JUDGED_CODES:
+        raise MeasureError(f"judged conversions read {judged}, expected {list(JUDGED_CODES)}")
+    return judged
+
+
 def chain_main(folder, root):
     devices, _ = run_devices(folder, root, keep_standard_cells=True)
     devices = [device for device in devices if device.path.startswith("xstage")]
@@ -500,6 +519,7 @@ def main():
         if "xadc.samp" not in columns:
             raise MeasureError("samp was not saved")
         start, stop = judged_window(columns["time"], columns["xadc.samp"], vdd / 2)
+        codes = judged_codes(columns, start, stop, vdd / 2)
         figures, lines = report(devices, columns, start, stop)
     except (KeyError, ValueError) as problem:
         print(f"stress post: {problem}", file=sys.stderr)
@@ -514,6 +534,8 @@ def main():
         print(line)
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+    print(f"code_high = {codes[0]}")
+    print(f"code_low = {codes[1]}")
     return 0
 
 
