@@ -122,8 +122,8 @@ wrdata latch_gain.txt latch_out latch_in
 * that is missing stops the run.
 noise v(isp,isn) vsp dec 20 1e3 1e12 1
 setplot noise3
-set nfets = ( xm0 xm1 xm2 xm3 xm4 xm12 xm14 xm16 xm18 xm19 xm20 xm22 xm24 )
-set pfets = ( xm5 xm6 xm7 xm8 xm9 xm10 xm11 xm13 xm15 xm17 xm21 xm23 )
+set nfets = ( xm0 xm1 xm2 xm3 xm4 xm12 xm14 xm16 xm18 xm19 xm20 xm22 xm24 xm25 xm26 )
+set pfets = ( xm5 xm6 xm7 xm8 xm9 xm10 xm11 xm13 xm15 xm17 xm21 xm23 xm27 xm28 )
 set nmodel = .msky130_fd_pr__nfet_01v8
 set pmodel = .msky130_fd_pr__pfet_01v8
 set columns = ( onoise_spectrum )

@@ -16,12 +16,24 @@ T {ap and an each drive one minimum inverter, so their load
 is small and does not depend on the held decision. The
 set-reset stage has no stacked devices: sp and sn pull q or
 qb down against weak cross-coupled inverters, so no inner
-node is left floating. The set devices are minimum width,
-because their gate-drain coupling kicks a low q or qb below
-ground when sp or sn falls at reset. The keepers are 0.5 um
-long so that a set device overpowers them at every corner.
+node is left floating. The set devices are minimum width
+to keep their gate-drain kick on q and qb small. The
+keepers are 0.5 um long so that a set device overpowers
+them at every corner.
 dec is taken through an inverter from qb, with an equal
 inverter on q, so both sides see the same load.} 1100 -180 0 0 0.2 0.2 {}
+T {Gate capacitors of about 12 fF hold ap and an
+down when precharge lifts the other side. an and
+xn rise within 0.1 ns and couple into ap through
+the cross-coupled pair, which took ap 0.13 V above
+vdd at ff and forward-biased the PMOS drains.
+1.5 x 1 um cuts that to about 0.06 V and keeps
+the decision under 1 ns at ss.} 880 -200 0 0 0.2 0.2 {}
+T {PMOS gate capacitors of about 8 fF, full while
+q or qb is low. A set device pulls qb down
+in 40 ps, and the keepers' gate-drain overlap
+kicked the low q to -0.15 V at ff. 2 x 0.5 um
+holds the kick near -0.06 V.} 1660 -460 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 40 -1000 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} 40 -960 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} 40 -920 0 0 {name=p3 lab=clk}
@@ -342,3 +354,51 @@ C {devices/lab_pin.sym} 1780 -660 0 0 {name=l101 lab=q}
 C {devices/lab_pin.sym} 1820 -690 0 1 {name=l102 lab=decb}
 C {devices/lab_pin.sym} 1820 -630 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 1820 -660 0 1 {name=l104 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -280 0 0 {name=M25
+L=1
+W=1.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 -280 0 0 {name=l105 lab=ap}
+C {devices/lab_pin.sym} 900 -310 0 1 {name=l106 lab=vss}
+C {devices/lab_pin.sym} 900 -250 0 1 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 900 -280 0 1 {name=l108 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -280 0 0 {name=M26
+L=1
+W=1.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 980 -280 0 0 {name=l109 lab=an}
+C {devices/lab_pin.sym} 1020 -310 0 1 {name=l110 lab=vss}
+C {devices/lab_pin.sym} 1020 -250 0 1 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 1020 -280 0 1 {name=l112 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 -540 0 0 {name=M27
+L=0.5
+W=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1640 -540 0 0 {name=l113 lab=q}
+C {devices/lab_pin.sym} 1680 -570 0 1 {name=l114 lab=vdd}
+C {devices/lab_pin.sym} 1680 -510 0 1 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 1680 -540 0 1 {name=l116 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -540 0 0 {name=M28
+L=0.5
+W=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 -540 0 0 {name=l117 lab=qb}
+C {devices/lab_pin.sym} 1820 -570 0 1 {name=l118 lab=vdd}
+C {devices/lab_pin.sym} 1820 -510 0 1 {name=l119 lab=vdd}
+C {devices/lab_pin.sym} 1820 -540 0 1 {name=l120 lab=vdd}
