@@ -76,8 +76,8 @@ cva valid 0 10f
 * Saved nets
 * ------------------------------------------------------------------------------
 * Every terminal net of the analog cells' MOSFETs and samp, typed out by make
-* from the netlists, and the outputs, which must read 1023 and 0 in the judged
-* conversions. The standard cells of sar_logic are left out, because
+* from the netlists, and the outputs, which must read within 2 LSB of 1023 and
+* 0 in the judged conversions. The standard cells of sar_logic are left out, because
 * the kit characterises them only up to a 1.95 V supply and their own edges
 * overshoot as far as the bench's peak limits allow.
 .include $ROOT/build/stress/stress_save.spice

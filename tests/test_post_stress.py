@@ -184,13 +184,14 @@ def outputs(codes, rises, t):
     return columns
 
 
-def test_judged_codes():
+@pytest.mark.parametrize("high, low", [(1023, 0), (1021, 2)])
+def test_judged_codes(high, low):
     t = np.linspace(0, 20, 20001)
-    columns = outputs([0, 1023, 0], [4.02, 10.01, 16.03], t)
-    assert judged_codes(columns, 4.005, 16.005, 0.9) == [1023, 0]
+    columns = outputs([0, high, low], [4.02, 10.01, 16.03], t)
+    assert judged_codes(columns, 4.005, 16.005, 0.9) == [high, low]
 
 
-@pytest.mark.parametrize("codes", [[0, 1023, 1], [0, 1022, 0], [1023, 0, 1023]])
+@pytest.mark.parametrize("codes", [[0, 1023, 3], [0, 1020, 0], [1023, 0, 1023], [0, 511, 0]])
 def test_wrong_codes_fail(codes):
     t = np.linspace(0, 20, 20001)
     with pytest.raises(MeasureError):

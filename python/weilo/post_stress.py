@@ -41,7 +41,10 @@ def peak_limit(quantity, kind):
 
 QUANTITIES = ("vgs", "vgd", "vds", "vbs")
 DATA_BITS = [f"d{bit}" for bit in range(9, -1, -1)]
+# +511 LSB sits on the transition from 1022 to 1023, so both judged codes
+# are held to the DC error limit of 2 LSB
 JUDGED_CODES = (1023, 0)
+CODE_TOLERANCE = 2
 CHAIN_START = 5e-9
 MOSFET = re.compile(r"sky130_fd_pr__(?:special_)?([np])fet_01v8(_lvt|_hvt)?$")
 PASSIVE = re.compile(r"sky130_fd_pr__(cap_mim|res_)")
@@ -480,7 +483,7 @@ def chain_peaks(devices, columns, start):
 
 
 def judged_codes(columns, start, stop, threshold):
-    """Codes loaded at the ends of the judged conversions, which must be full scale."""
+    """Codes loaded at the ends of the judged conversions, which must be near full scale."""
     missing = [name for name in ["valid"] + DATA_BITS if name not in columns]
     if missing:
         raise MeasureError(f"data outputs not saved: {missing}")
@@ -491,8 +494,10 @@ def judged_codes(columns, start, stop, threshold):
     rises = time[1:][np.diff((columns["valid"] > threshold).astype(int)) > 0]
     half = (stop - start) / 4
     judged = [code for code, rise in zip(codes, rises) if start + half < rise < stop + half]
-    if tuple(judged) != JUDGED_CODES:
-        raise MeasureError(f"judged conversions read {judged}, expected {list(JUDGED_CODES)}")
+    if len(judged) != len(JUDGED_CODES) or any(
+            abs(code - want) > CODE_TOLERANCE for code, want in zip(judged, JUDGED_CODES)):
+        raise MeasureError(f"judged conversions read {judged}, expected {list(JUDGED_CODES)}"
+                           f" within {CODE_TOLERANCE} LSB")
     return judged
 
 
