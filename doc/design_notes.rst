@@ -102,6 +102,21 @@ plain ngspice were exploration decks outside the project.
    1.7 uA a switch into a low input at ff (5 nA at tt). The input is not
    sampled then, so no code moves, but the source sees that current.
 
+1.7 The switches kick the input above the supply
+   With the drivers and latch of this release every analog stress row was
+   met at the three corners, but at ff_1v89_70c with vdd at 1.71 V the
+   gain switch's PMOS (xdacn.xgsw.xmpg8) peaked at 0.131 V of forward bias,
+   and at ss_1v71_0c it was met by only 1.7 mV (stress bench). When the
+   switches open, the input-side gates dump their charge into the input
+   through the 1 kOhm source, and a 1.699 V input rose by about 0.1 V for a
+   fraction of a nanosecond, above a 1.71 V supply. Fix: about 1 pF of MIM
+   (21 x 21 um) from each input to vss in weilo_adc, which absorbs the kick
+   and settles with the source in about 1 ns. The top plates are isolated
+   before the input side opens, so the sampled charge does not see it. The
+   crossing then reads a margin of 45 mV on that row, and at ss the least
+   analog margin is 4.6 mV, on the gain-unit driver's enable inverter at the
+   samp edge.
+
 2. Capacitor DAC
 ----------------
 
@@ -185,6 +200,96 @@ plain ngspice were exploration decks outside the project.
    also moves the 128 Cu capacitor's weight by about 0.1 LSB at ss and ff,
    and the array bench reads array.dnl_lsb of 0.025, 0.092 and 0.136 LSB.
 
+2.8 One driver a bit
+   The first three releases drove each bit with 6 um PMOS units behind an
+   always-on enable device, repeated 12, 8, 4 and 2 times on bits 8 to 5
+   (1,040 MOSFETs, 43 % of the macro's devices). The falling bit's NMOS, with
+   vdd of gate drive, led the rising bit's PMOS, with vref in series with
+   the enable device, so on a full-scale conversion b8 fell to -0.64 V at ss
+   and a low top plate went below ground (stress bench on the third release,
+   note 5.8). Fix: one cdac_driver a bit, an inverter chain powered from
+   vref with its output fingers set by its capacitance and no enable stack.
+   Its output gate swings 0 to vref and ramps at about 0.1 V/ns through a
+   limiter, so the two plates of a trial move together, and the output PMOS
+   well is on vdd. The drivers hold 408 MOSFETs a macro.
+
+2.9 Fast pre-driver edges
+   The first cut of the new driver switched its output gates in about 0.5 ns.
+   b8's NMOS then pulled its charge before b7's PMOS moved, and the held
+   plates' drivers carried the top plate's current, so b7 fell to -0.32 V and
+   the held plates to -0.26 V (exploration deck of both sides' MSB trial,
+   ff_1v89_70c). Fix: each pre-driver switches through a series limiter
+   whose gate is static, an NMOS of L = 4 um with its gate at vref and a
+   low-threshold PMOS of L = 2 um with its gate at vss.
+
+2.10 A long pre-driver coupled into the trims
+   A pre-driver NMOS of long channel, tried first as the limiter, coupled
+   the plate's edge through its gate into the small trim drivers' gate node,
+   which fell to -0.69 V, and a minimum level shifter slewed b8's large
+   pre-driver gate over about 15 ns, so b8 moved two to four times slower
+   than b7 (same decks, tt_1v80_27c and ss_1v71_0c). Fix: a short switch in
+   series with the static-gate limiter of note 2.9, so the level shifter
+   drives only the switches.
+
+2.11 Limiter tracking over the corners
+   A regular PMOS limiter of L = 0.35 um with its well on vdd changed its
+   current by 0.59 and 1.82 times at ss and ff against tt, while the NMOS
+   limiter changed by 0.88 and 1.08, so the rising plate led by 8 ns at ss
+   and the falling plate led at ff (same decks). Fix: a low-threshold PMOS
+   limiter of L = 2 um with its well on vref, without body effect, which
+   changes by 0.70 and 1.27.
+
+2.12 The top plate loads the smaller bit
+   With finger counts in proportion to the capacitance, b7 lagged b8 by 2 to
+   6 ns. In each trial the top plate loads the smaller bit of the switching
+   pair by (1 + C/2Ct)/(1 - C/2Ct) against the larger, 5/3 for b7 against b8.
+   Fix: b8 gets 0.6 of its proportional share of fingers and the bits below
+   b7 get 1.3 to 1.6 times theirs. In the exploration decks of the whole
+   macro with its logic, full scale at tt, ss and ff, the two MSB plates
+   cross 0.6 V within 1.4 ns of each other at tt, at the same instant at ff
+   and within 2 to 5.5 ns at ss, where the falling plate leads and the low
+   top plate dips by at most 12 mV. Every bottom plate stays within -0.035
+   and +1.25 V.
+
+2.13 Model bins of fingered devices
+   A fingered nfet of 8 x 0.42 um carried 6.4 uA/um instead of 124 uA/um,
+   and fingered pfets of 3.3 to 4.4 um in all stopped the run at 70 C with a
+   negative saturation velocity (plain ngspice of the driver, every corner).
+   Without wnflag the kit's models pick a device's bin by its total width.
+   Fix: wnflag = 1 in the [spice] options of signoff/weilo.toml and
+   crossings/crossings.toml, so the bin follows the finger width. It changes
+   the bias mirror's only fingered device (4 x 2 um) by -11 % when alone,
+   while the preamplifier's tail stays at 13.423 uA at tt (startup bench).
+
+2.14 The gain-unit drivers' wells
+   The gain units follow the input while the sample switch is closed, and
+   their drivers' PMOS drains sat on them with the well at vref, so an input
+   above about 1.5 V forward-biased the drains by up to 0.52 V (stress bench
+   on the third release). Fix: gain_driver, whose output PMOS has its well
+   on vdd and whose gates are held at vdd and vss while samp is high, with
+   no series enable device. The first cut kept a series enable device in the
+   PMOS gate's pull-down, whose inner node floated to -0.27 V at the start
+   of sampling and gave 2.07 V of |VDS| for more than 1 ns (exploration deck
+   of the whole macro at ss_1v71_0c). The pull-down now discharges into the
+   enable node itself. A DC sweep of the input over 0.476 to 1.724 V, the
+   range and 4 % beyond it, forward-biases nothing at tt, ss and ff and at
+   ff_1v89_70c with vdd at 1.71 V, where the worst case is the input itself
+   0.014 V above the supply, and the gain-unit path draws 12.8 nA at
+   1.724 V against 0.32 uA a driver before.
+
+2.15 Residual gain error at ff with a low supply
+   With the new gain-unit drivers dac_gain reads -0.0009, +0.0756 and
+   -0.0862 % at tt, ss and ff, and -0.1048 % at ff_1v89_70c with vdd at
+   1.71 V, against -0.095 % before. The old drivers' forward-biased drains
+   drew about 80 nA from a high input through its 1 kOhm source, which left
+   the sampled plate 81 uV low and stood for part of the cancellation. A
+   copy of the new driver with its well on vref recovered +0.0035 %, while a
+   50 % longer enable delay moved the residual by +0.0003 % and an output
+   three times stronger by +0.0002 % (dac_gain at ff_1v89_70c, vdd 1.71 V),
+   so no overlap is involved. Not fixed: the gain units are re-centred with
+   the redrawn array of the next release, and the crossing is listed in
+   signoff/pending.
+
 3. Comparator and bias
 ----------------------
 
@@ -262,6 +367,43 @@ plain ngspice were exploration decks outside the project.
    0.5 um length limit turns into a wider pair at a lower inversion level and
    more input capacitance. Not fixed.
 
+3.10 Floating nodes of the set-reset stage
+   The set-reset stage was two NAND gates of stacked NMOS. When a StrongARM
+   output fell, its gate edge kicked the node between the stacked devices
+   (sq, sqb) to about -0.2 V, where it floated below -0.1 V for 1.7 to
+   1.8 us of the 10 us judged, and the upper device held |VDS| of 1.99 V at
+   tt and 2.10 V at ff (stress bench on the third release, note 5.8). With
+   the series order swapped and a buffer on each input, the inner node still
+   fell to -0.22 V and the upper device held 2.11 V (exploration deck of the
+   comparator alone, ff_1v89_70c). Fix: each StrongARM output drives one
+   minimum inverter, whose output turns on a minimum set device that pulls
+   one side of a pair of cross-coupled inverters low. The keepers' PMOS are
+   0.5 um long, so a set device overpowers them at every corner, and no node
+   is stacked. The set devices are of minimum width, because at 0.84 um
+   their gate-drain coupling kicked the low output to give 2.08 V peaks.
+   cmp_noise names the latch's devices one by one, so its first runs at ss
+   and ff after the change stopped on a missing vector, and its list now
+   follows the cell.
+
+3.11 Overshoot of the latch's own nodes
+   With the stage of note 3.10 the stress bench still read peaks of 0.117 to
+   0.134 V of forward bias on the StrongARM's cross-coupled PMOS at every
+   corner, and |VGS| and |VDS| peaks of 2.03 V in the set-reset stage at
+   ff_1v89_70c. When the latch clock falls the losing side's output rises
+   from 0 V within about 0.1 ns and couples through the cross-coupled pair
+   into the other output, held high by its 0.5 um precharge device alone,
+   which rose to 2.024 V at ff. A slower clock edge would not help, because
+   both precharge devices turn on together. At the set edge a set device
+   pulls one output of the stage low in about 40 ps, and that edge kicked
+   the other, nearly floating output to -0.15 V through the keepers'
+   gate-drain overlap. Fix: MOS gate capacitors, an NMOS of 1.5/1 um (about
+   12 fF, fully inverted while its node is high) on each StrongARM output
+   and a PMOS of 2/0.5 um (about 8 fF, full while its node is low) on each
+   output of the stage. The overshoot falls to 50 to 56 mV above vdd and
+   the kick to -57 mV at the three corners, every analog stress row is met,
+   and the decision at ss takes 0.72 ns instead of 0.39 ns (cmp_speed at
+   ss_1v71_0c, 100 ns allowed).
+
 4. Logic
 --------
 
@@ -300,6 +442,26 @@ plain ngspice were exploration decks outside the project.
    1 when clk first went from x to 0, and 0 when it went from x to 1, because
    x to 1 is a rising edge that loads the flop from known inputs. Fix: clk
    goes to 0 first, and the first check comes before any rising edge.
+
+4.7 A conversion that depends on the tolerance
+   A 16 us cut of dc8 at tt_1v80_27c (three conversions) with reltol =
+   1e-3 read 511, 61 and 511 for 960, 64 and 533, and 511, 61 and 536 with
+   KLU and bypass, where reltol = 1e-4 reads every code exactly (exploration
+   copies of dc8). In each failing run the cycle counter steps from 1 to 3
+   at the second rising edge after reset, so the MSB trial is skipped. The
+   flip-flop of cycle[0] (a dfrtp_1 whose D is its own inverted Q) keeps
+   Q = 1 although D has been 0 for 416 ns, because its master node falls
+   from 1.80 to 0.27 V within one 0.33 ns time step across the clock edge
+   while the master's input stays at 1.80 V. The logic alone, driven by a
+   1 ns clock edge through 50 Ohm and a fixed dec, fails in the same way at
+   reltol = 1e-3 (7 to 3 and 11 to 1), and with Gear integration too, and
+   converts correctly with a 0.2 ns step limit or at reltol = 1e-4. At
+   reltol = 1e-4, dec moves by at most 67 mV within 3 ns of any of the 39
+   registering edges, cmp_clk by at most 1.1 mV while samp is high, and the
+   latch clock pulses 30 times for 30 trials. The failure is the
+   integration error of the kit's flip-flop at the loose tolerance, not a
+   race in the logic or in how it is driven, so the RTL is unchanged and
+   reltol stays at 1e-4.
 
 5. Benches
 ----------
@@ -355,16 +517,107 @@ plain ngspice were exploration decks outside the project.
    the reduction over the flat extraction is not known to better than a few
    minutes.
 
+5.7 Solver options of the top-level transients
+   dc8 spent most of its time evaluating devices and in the default sparse
+   solver. `option klu` and `option bypass=1` in the control blocks of
+   dc8, power and stress, before `run`, and never in the [spice] options
+   because KLU breaks .noise, were checked on the whole dc8 at ss_1v71_0c
+   and ff_1v89_70c, with and without the two options, by exploration copies
+   of dc8 that also write the top plates and the latch clock. The residue
+   top_p - top_n was read at each of the 90 rising edges of the latch
+   clock. On the third release's drivers and latch, the codes were the same
+   and exact, the residues moved by at most 0.0013 LSB at ss and 0.0019 LSB
+   at ff and the latch-clock edges by at most 9 ps, and the runs took 1522
+   and 1475 s without the options and 809 and 811 s with them. On the new
+   drivers of note 2.8 with the set-reset stage of note 3.10, the codes
+   were again the same and exact, the residues moved by at most 0.00064 LSB
+   at ss and 0.00127 LSB at ff and the edges by at most 7 ps, and the runs
+   took 15.1 and 14.4 minutes without the options and 7.9 minutes with them,
+   at 1.24 GB each, beside four to six other runs. reltol stays at 1e-4
+   (note 4.7).
+
+5.8 The third release on the stress bench
+   The stress bench was first run on the signed-off third release at the
+   three corners (`signoff sim signoff/weilo.toml stress`, schematic blocks
+   with the extracted array). 98, 53 and 146 devices at tt, ss and ff were
+   over a level held for 1 ns, and 13 of the 16 stress rows failed at one
+   corner or more. The worst cases are given below, each held for 1 ns
+   unless marked as a peak.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20 20
+
+      * - Case
+        - tt_1v80_27c
+        - ss_1v71_0c
+        - ff_1v89_70c
+      * - |VGS| of the N side's boosted PMOS (xswn.xmp2) at the MSB trial
+        - 2.342 V
+        - 2.318 V
+        - 2.313 V
+      * - |VGD| of a b6 driver's PMOS unit (xd6a.xmpo)
+        - 2.101 V
+        - 2.033 V
+        - 2.154 V
+      * - |VGS| of a gain switch's PMOS (xgsw.xmpg7), peak
+        - 2.086 V
+        - 2.015 V
+        - 2.151 V
+      * - |VDS| of the set-reset stage's upper NMOS (xlatch.xm13)
+        - 1.988 V
+        - under 1.95 V
+        - 2.096 V
+      * - forward bias of the gain-unit drivers' PMOS (xg8.xmpo, xg7.xmpo)
+        - 0.516 V
+        - 0.513 V
+        - 0.518 V
+      * - forward bias of the switch boost's well device (xmpu)
+        - 0.186 V
+        - 0.145 V
+        - 0.180 V
+      * - lowest bottom plate (N side b8)
+        - -0.55 V
+        - -0.64 V
+        - -0.41 V
+      * - lowest top plate (top_n)
+        - -0.14 V
+        - -0.22 V
+        - -0.02 V
+
+   The set-reset stage's inner nodes sq and sqb fell to -0.19, -0.18 and
+   -0.21 V and stayed below -0.1 V for 1.66, 1.66 and 1.83 us of the 10 us
+   judged. vref drooped to 1.086, 1.123 and 1.036 V at the MSB trial. The
+   same deck without KLU and bypass gave every margin within 2.1 mV and the
+   same counts, in 8.1 to 8.8 minutes against 3.9 to 4.1.
+
+5.9 Peak limits from the kit's inverters
+   The stress bench holds the peaks to what the kit's own cells reach on
+   their edges at their highest characterised supply. Five sky130_fd_sc_hd
+   inv_2 at fanout four (2 fF on each net), driven through an inv_1 by a
+   100 ps edge, were run at ff with vdd = 1.95 V at -40, 70 and 100 C
+   (`signoff sim signoff/weilo.toml inv_chain --corner ff_1v89_70c --at
+   vdd=1.95 --at temp=T`, the same post in its chain mode). They reached
+   |VGS| and |VGD| of 2.0227, 2.0140 and 2.0129 V and |VDS| of 2.0067,
+   1.9992 and 1.9970 V, with 0.033 to 0.057 V of forward body bias. The
+   lowest, at 100 C, sets the peak limits of 2.012 V for |VGS| and |VGD|
+   and 1.997 V for |VDS|, and the forward-bias peaks keep the held limits
+   of 0.3 and 0.1 V. A chain of inv_1 without a fanout load overshoots
+   further (2.06 to 2.12 V at ff with 1.95 V, exploration deck), so the
+   fanout-four chain is the stricter reference.
+
 6. Crossing runs
 ----------------
 
 The shortest bench of each block was run once at the crossings of the
 specification's ranges with `make crossings` (`signoff run
 crossings/crossings.toml`, schematic blocks with the drawn array's
-extraction, no mismatch), after the gain units were sized on the extracted
-array. Every row held at every crossing, and the run ended in SIGNOFF PASS.
-The figures are given below, with the specification's or the architecture's
-limit for each.
+extraction, no mismatch), last with the fourth release's drivers and latch.
+Every row held at every crossing but the residual gain error at ff, 1.71 V,
+70 C, which read -0.105 % against -0.1 % (note 2.15), so that run ended in
+SIGNOFF FAIL and the case is listed in signoff/pending. The figures are
+given below, with the specification's or the architecture's limit for
+each.
 
 .. list-table::
    :header-rows: 1
@@ -378,26 +631,26 @@ limit for each.
      - ss, 1.71 V, 0 C, passives low
      - ff, 1.89 V, 70 C, passives high
    * - startup.settle_us (10)
-     - 0.538
-     - 0.351
+     - 0.531
+     - 0.348
      - 0.390
-     - 0.354
+     - 0.349
      - 0.469
-     - 0.350
+     - 0.351
    * - cmp_noise.noise_mv (0.5, estimate)
-     - 0.304
-     - 0.375
-     - 0.321
-     - 0.352
-     - 0.341
-     - 0.333
+     - 0.302
+     - 0.372
+     - 0.318
+     - 0.349
+     - 0.339
+     - 0.329
    * - cmp_speed.decision_ns (100)
-     - 0.533
-     - 0.381
-     - 0.388
-     - 0.402
-     - 0.570
-     - 0.298
+     - 0.723
+     - 0.516
+     - 0.504
+     - 0.541
+     - 0.775
+     - 0.398
    * - cmp_speed.tail_margin_mv (at least 0)
      - 61.6
      - 53.1
@@ -434,24 +687,33 @@ limit for each.
      - 2.5e-4
      - 9.0e-5
    * - dac_gain.gain_err_100_pct (-0.1 to 0.1)
-     - +0.077
-     - -0.095
-     - +0.011
-     - -0.009
-     - -0.010
-     - +0.027
+     - +0.076
+     - -0.105 (missed)
+     - +0.010
+     - -0.016
+     - -0.011
+     - +0.019
    * - dac_gain.step_err_50ns_lsb (0.1)
-     - 0.0064
-     - 0.0026
-     - 0.0026
-     - 0.0009
      - 0.0017
+     - 0.0034
+     - 0.0021
+     - 0.0013
+     - 0.0013
      - 0.0013
 
 The tail margin is least at the slow transistors with low resistors, where
 the constant-gm current is highest (27 mV). The residual gain error is
-closest to its budget at ff with the low supply (-0.095 %), because the
-switch's charge injection rises as its gate drive falls.
+beyond its budget at ff with the low supply (-0.105 %), because the
+switch's charge injection rises as its gate drive falls (-0.095 % in the
+third release, with the old gain-unit drivers' leak, note 2.15).
+
+The stress bench was also run once at ff_1v89_70c with vdd at 1.71 V
+(`signoff sim signoff/weilo.toml stress --corner ff_1v89_70c --at
+vdd=1.71`). Its analog rows were all met after the input filter of note
+1.7, whose cause that run showed, with a least margin of 45 mV on forward
+bias. Its switch rows fail on the boost's well device as at the three
+corners.
+
 
 7. Model and trim
 -----------------

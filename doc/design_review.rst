@@ -303,3 +303,170 @@ below.
        section 5).
      - dc8 run times in design note 5.6 and in the README, tests of
        layout/reduce_extraction.py
+
+5. Review of the third release
+------------------------------
+
+The signed-off third release was read as netlists and waveforms: one
+full-scale conversion at each corner with every switch, driver, plate and
+comparator node saved, the model refitted independently, the placement table
+under process gradients, and a profile of the top-level transient. Its
+findings are listed below. The figures of the failing cases are the review's
+own, and the runs that cover them are named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The boosted PMOS of the sample switch holds its gate near 2.35 V, and
+       when the MSB trial pulls a low top plate to about 0 V its oxide sees
+       2.34 to 2.38 V for 4.8 to 8.1 ns on every full-scale conversion.
+     - serious
+     - The bootstrapped input switch of the fifth release. With the
+       drivers of T2 the low top plate dips by at most 12 mV at the MSB
+       trial, so the boosted PMOS now holds at most 1.886, 1.840 and
+       1.914 V at tt, ss and ff.
+     - stress bench, row stress_switch_vgs_held (met at every corner);
+       the switch's other failing rows stay in signoff/pending, open for
+       the fifth release
+   * - T2
+     - Bottom plates fall to -0.45 V at ff and -0.64 V at ss, and a low top
+       plate below ground for 5 ns, when the 256 Cu and 128 Cu bits change on
+       one edge, because the falling bit's NMOS leads the rising bit's PMOS.
+     - serious
+     - One driver a bit, its output gates ramping at about 0.1 V/ns
+       through a limiter, with fingers set by each bit's capacitance and
+       corrected for the top plate's loading, so the two plates of a
+       trial move together (design notes 2.8 to 2.12).
+     - stress bench, rows stress_analog_* at every corner (bottom plates
+       within -0.035 and +1.25 V in design note 2.12); dac_gain step
+       error
+   * - T3
+     - The gain-unit drivers' PMOS drains follow the input during sampling
+       while their well sits at vref, a forward bias of up to 0.52 V.
+     - serious
+     - gain_driver, whose output PMOS has its well on vdd and whose
+       gates are held at vdd and vss while samp is high, with no series
+       enable device (design note 2.14).
+     - stress bench, rows stress_analog_vbs_held and
+       stress_analog_vbs_peak at every corner; a DC sweep over 0.476 to
+       1.724 V at every corner and at ff with 1.71 V (design note 2.14)
+   * - T4
+     - A 16 us cut of dc8 at tt with reltol = 1e-3 read 511, 61 and 511 for
+       960, 64 and 533.
+     - serious
+     - None in the logic. The cycle counter's flip-flop loses its state
+       within one time step of the kit's dfrtp at reltol = 1e-3, and the
+       logic alone on an ideal clock fails the same way, so the finding
+       is a solver error, not a race. reltol stays at 1e-4 (design note
+       4.7).
+     - dc8 and stress at every corner (every code exact, stress reads
+       1023 and 0); exploration runs of design note 4.7
+   * - T5
+     - The switch's phase logic and the comparator's set-reset stage
+       overshoot to 2.05 to 2.09 V at ff, 1.89 V for about 1 ns an edge.
+     - minor
+     - The set-reset stage is rebuilt and its nodes carry MOS gate
+       capacitors (design notes 3.10 and 3.11). The switch's phase logic
+       is replaced with the switch in the fifth release.
+     - stress bench: the analog rows are met at ff_1v89_70c; the
+       switch's peak rows at ff and its boost-well rows at every corner
+       stay in signoff/pending, open for the fifth release
+   * - T6
+     - The top-level transient is slow and large, and CI took 37 to 39
+       minutes on 8 cores and 86 minutes beside other work.
+     - minor
+     - option klu and option bypass=1 in the transient decks' control
+       blocks, and one driver a bit (408 driver MOSFETs instead of
+       1,040).
+     - whole dc8 with and without the options at ss and ff (design note
+       5.7); run times of CI on 8 and 2 cores in the README
+   * - T7
+     - The trim banks are not binary (0.267, 0.146 and 0.085 Cu with their
+       wiring), and the trim assumes 0.125 LSB a step.
+     - minor
+     - The trim takes the bank weights of the extracted array and averages
+       the code-512 transition.
+     - open, sixth release
+   * - T8
+     - The agreement row cannot see a 1 LSB gain error in the model, because
+       the inputs sit at code centres.
+     - minor
+     - None needed.
+     - model_gain_check row (agreement bench, 0.05 %)
+   * - T9
+     - The comparator offset sigma of 8.45 mV over seeds 1 to 30 is not
+       reconciled with 6.74 mV over 300 seeds.
+     - minor
+     - The figure is stated with its seed count, the difference traced, and
+       the datasheet given the 300-seed sigma.
+     - open, sixth release
+   * - T10
+     - Three centre dummies where the README names one, the met5 bar over
+       bare field (34 fF to the substrate).
+     - minor
+     - Fixed with the redrawn array.
+     - open, fifth release
+   * - T11
+     - The set-reset stage's stacked nodes are kicked to -0.20 V and float,
+       so the upper NMOS holds 2.00 V at tt and 2.10 V at ff.
+     - serious
+     - A set-reset stage of buffered, cross-coupled inverters with no
+       stacked node (design note 3.10).
+     - stress bench, rows stress_analog_vds_held and
+       stress_analog_vds_peak at every corner
+
+6. Review of the plan's sections 12 to 16
+-----------------------------------------
+
+The plan's sections on device voltages, the bootstrapped switch, the drivers,
+simulation speed and the drawn comparator were reviewed in turn. Its findings
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The bootstrapped switch's pull-down cascode sees about 2.1 V at ff and
+       2.3 V at ss while sampling a 1.70 V input, if the node under it floats.
+     - serious
+     - That node is held at vdd while the switch is on, and the PMOS between
+       the boot capacitor and the gate turns off first.
+     - open, fifth release
+   * - P2
+     - The boot capacitor is uncharged at the first conversion after reset.
+     - serious
+     - The switch is held in hold and the latch clock stopped while rst_n is
+       low, and conversions are counted from the release of reset.
+     - open, fifth release; the stress bench already converts three times
+       and judges the last two
+   * - P3
+     - cmp_noise reads the latch's device noise by instance name, which an
+       extraction renumbers.
+     - serious
+     - The latch's noise becomes the sum over every device under its
+       instance.
+     - open, sixth release
+   * - P4
+     - A stress row on the 1.95 V limit would fail on edge overshoot, which
+       the kit's own standard cells show at their 1.95 V corner.
+     - serious
+     - The bench judges the level held for 1 ns against 1.95 V and the
+       peak against five kit inv_2 at fanout four at ff with 1.95 V
+       (2.012 V for |VGS| and |VGD|, 1.997 V for |VDS|), and leaves the
+       standard cells of sar_logic out with that reason (design note
+       5.9).
+     - stress bench (held and peak rows); inv_chain run once at -40, 70
+       and 100 C, recorded in design note 5.9
