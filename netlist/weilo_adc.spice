@@ -15,17 +15,6 @@ xswp  vinp  top_p  samp  vdd vss  sample_switch
 xswn  vinn  top_n  samp  vdd vss  sample_switch
 
 * ------------------------------------------------------------------------------
-* Input filter
-* ------------------------------------------------------------------------------
-* When a switch opens, its input-side gates dump their charge into the input
-* through the 1 kOhm source and kicked a 1.70 V input 0.1 V above a 1.71 V
-* supply, forward-biasing the gain switches' PMOS. About 1 pF on each input
-* absorbs the kick. The top plates are isolated before the input side opens,
-* so it does not reach the sampled charge.
-xcfp  vinp  vss  sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1 m=1 mult=1
-xcfn  vinn  vss  sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1 m=1 mult=1
-
-* ------------------------------------------------------------------------------
 * Capacitor DACs, P and N sides
 * ------------------------------------------------------------------------------
 xdacp top_p vinp samp dp_8 dp_7 dp_6 dp_5 dp_4 dp_3 dp_2 dp_1 dp_0 dpt
