@@ -15,8 +15,8 @@ cap_mim_m3_1 arrays, one a side, through CMOS T-switches whose top-side PMOS
 gate is kicked above vdd while the switch is open. A resistively loaded NMOS
 preamplifier, biased by a self-biased cascoded mirror, drives a StrongARM
 latch. SAR logic synthesised to sky130_fd_sc_hd sets the bottom plates with
-complementary set-and-test switching, so the common mode of the top plates
-stays constant during the search. Two gain units a side cancel the gain error
+complementary set-and-test switching, one driver a bit from vref, so the
+common mode of the top plates stays constant during the search. Two gain units a side cancel the gain error
 of the fixed top-plate capacitance. The two most significant capacitors of
 each side carry 3-bit trim banks set by static pins.
 
@@ -48,12 +48,18 @@ The blocks are listed in the table below.
    * - gain_switch
      - input switches of the two gain units and their sample-phase buffers
    * - cdac_driver
-     - bottom-plate inverters powered from vref, 18 a side
+     - bottom-plate inverter chain powered from vref, one a bit with its
+       output fingers set by the bit's capacitance and its gate edges
+       limited to about 0.1 V/ns, 16 a side (binary, termination, trims)
+   * - gain_driver
+     - driver of one gain unit, off while samp is high and released about
+       4 ns after it falls, its output PMOS in a well on vdd, 2 a side
    * - preamp
      - nfet_01v8 pair in an isolated p-well, res_high_po loads, 30 fF on each
        output, cascoded tail
    * - strongarm_latch
-     - StrongARM core with a NAND set-reset latch on its outputs
+     - StrongARM core, and a set-reset stage of cross-coupled inverters set
+       through buffers, with MOS gate capacitors on its kicked nodes
    * - bias_mirror
      - constant-gm beta multiplier with start-up, wide-swing cascoded mirror
    * - sar_logic
@@ -450,6 +456,35 @@ vdd=1.71). Every figure of the blocks also held at the six crossings of the
 specification's ranges (``make crossings``, recorded in the design notes,
 section 6).
 
+4.3 Device voltages
+~~~~~~~~~~~~~~~~~~~
+
+Every MOSFET of the analog cells is held to the operating voltages of the
+SkyWater PDK documentation's device details: |VGS|, |VGD| and |VDS| at most
+1.95 V, and forward body bias at most 0.3 V for an NMOS (body against the
+lower of source and drain) and 0.1 V for a PMOS (the upper of source and
+drain against the body). The stress bench converts three times from reset,
+the last two at +511 and -512 LSB, so both top plates start near a rail at
+the MSB trial, and judges those two conversions (10 us). It takes each
+quantity as the level held for 1 ns against those limits, and as the peak
+at any instant against what five sky130_fd_sc_hd inv_2 at fanout four reach
+on their own edges at ff with a 1.95 V supply (2.012 V for |VGS| and |VGD|,
+1.997 V for |VDS|; the forward-bias peaks keep the held limits). The
+standard cells of sar_logic are left out, because the kit characterises them
+only up to that supply and they overshoot as far as those limits allow. The
+worst margins are given below (check, bench stress, schematic with the drawn
+array's extraction), for the sample switches with their phase logic and for
+every other analog device (565 MOSFETs in all).
+
+STRESS_TABLE
+
+The boosted T-switch fails its forward-bias rows at every corner, on the
+well device of its boost, and its peak rows at ff, on its phase logic. These
+rows stay open until the bootstrapped switch replaces it. The reference
+droops to VREF_DROOP V at the MSB trial through its 50 Ohm source (tt, ss and
+ff), and the DAC still settles to within DAC_STEP LSB 50 ns after an 896 LSB
+step, so no decoupling capacitor is placed on vref.
+
 5. Power
 --------
 
@@ -749,39 +784,45 @@ Magic's coupling capacitors.
 --------------
 
 Every binding row of the specification and every own row is met at every
-corner and sample (section 4.2, section 7 and the README's results), and
-``signoff run signoff/weilo.toml`` in the CI run of ``make check`` ended in
-SIGNOFF PASS. signoff/pending holds only the SFDR stretch row below, which is
-printed and gates nothing. The following limitations are known.
+corner and sample (sections 4.2, 4.3 and 7, and the README's results) but the
+rows in signoff/pending, so ``signoff run signoff/weilo.toml`` in the CI run
+of ``make check`` ends in SIGNOFF OPEN. The following limitations are known.
 
+- The boosted T-switch fails five of the stress rows of section 4.3: the
+  well device of its boost is forward-biased at every corner, and its phase
+  logic overshoots beyond the peak limits at ff_1v89_70c. The bootstrapped
+  input switch of the next release replaces it.
+- At the crossing of ff, 70 C with a 1.71 V supply a gain switch's PMOS is
+  forward-biased by 0.131 V at its peak, against 0.1 V, when the T-switch's
+  input-side gates kick a high input above the supply. At ss_1v71_0c that
+  row is met by 1.7 mV.
+- The residual gain error at the crossing of ff, 70 C with a 1.71 V supply
+  is -0.105 %, beyond its 0.1 % budget, while the three corners meet it.
+  The gain units are re-centred with the redrawn array of the next release.
 - The model's SFDR after trim misses the 72 dB stretch row in one of 10
-  seeds at ff_1v89_70c (71.5 dB). The third harmonic sets it, from the odd
-  part of the charge that the sample switch leaves when it opens. A
-  bootstrapped input switch would remove it. The stretch row gates nothing.
+  seeds at ff_1v89_70c (section 7). The third harmonic sets it, from the
+  odd part of the charge that the sample switch leaves when it opens. The
+  stretch row gates nothing.
 - The model takes the comparator as an offset and a Gaussian noise drawn at
   each trial. It leaves out the latch's kickback, the DAC's settling and the
   switch's hold droop, which the transistor benches cover, and it is compared
   with the transistors at the eight DC inputs only.
 - The effective fixed top-plate capacitance, about 220 fF a side with the
   switch's charge injection and the array's top-plate wiring, is above its
-  150 fF budget. The gain units cancel it and leave a residual gain error
-  within 0.1 % at every corner at trim code 100. At trim codes 000 and 111 the
-  residual reaches -0.195 % at ff and +0.184 % at ss.
+  150 fF budget. The gain units cancel it at trim code 100, and at trim
+  codes 000 and 111 the residual goes beyond 0.1 %.
 - The preamplifier contributes 0.29 to 0.36 mV rms of the comparator noise,
   above the architecture's 0.2 mV budget but inside the limit.
-- The comparator's offset sigma of 8.45 mV is above the architecture's
-  estimate of about 5 mV. The offset sweep leaves out the mismatch of the
-  regenerative devices and any dynamic offset.
+- The comparator's offset sigma of 8.45 mV over seeds 1 to 30 is above the
+  architecture's estimate of about 5 mV. The offset sweep leaves out the
+  mismatch of the regenerative devices and any dynamic offset.
 - The logic's timing is closed on the stock flow's own netlist, at Liberty
   corners of 1.60 and 1.95 V, outside the macro's supply range, because the
-  kit has no views at 1.71 and 1.89 V.
+  kit has no views at 1.71 and 1.89 V. The stress bench leaves the logic's
+  standard cells out for the same reason.
 - The static trims, the switches' boost and the preamplifier are simulated
-  without mismatch in the converter's transistor benches.
-- The switch's boost logic overshoots to 2.06 V for about 1 ns an edge at ff
-  and 1.89 V, the pull-down of its boosted node carries 2.40 V across a
-  reverse-biased junction, and in hold the switch draws up to 1.7 uA from a
-  low input at ff. These come from plain ngspice decks of the switch, not
-  from a bench of the project.
+  without mismatch in the converter's transistor benches, and so is the
+  stress bench. In hold the switch draws up to 1.7 uA from a low input at ff.
 - Only the capacitor array is drawn. The switches, comparator, drivers and
   logic have no layout, so the macro has no outline, pin placement or area
   yet.

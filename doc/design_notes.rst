@@ -103,19 +103,22 @@ plain ngspice were exploration decks outside the project.
    sampled then, so no code moves, but the source sees that current.
 
 1.7 The switches kick the input above the supply
-   With the drivers and latch of this release every analog stress row was
-   met at the three corners, but at ff_1v89_70c with vdd at 1.71 V the
-   gain switch's PMOS (xdacn.xgsw.xmpg8) peaked at 0.131 V of forward bias,
-   and at ss_1v71_0c it was met by only 1.7 mV (stress bench). When the
+   With the drivers and latch of this release every analog stress row is
+   met at the three corners, but at ff_1v89_70c with vdd at 1.71 V the gain
+   switch's PMOS (xdacn.xgsw.xmpg8) peaks at 0.131 V of forward bias against
+   0.1 V, and at ss_1v71_0c it is met by only 1.7 mV (stress bench). When the
    switches open, the input-side gates dump their charge into the input
-   through the 1 kOhm source, and a 1.699 V input rose by about 0.1 V for a
-   fraction of a nanosecond, above a 1.71 V supply. Fix: about 1 pF of MIM
-   (21 x 21 um) from each input to vss in weilo_adc, which absorbs the kick
-   and settles with the source in about 1 ns. The top plates are isolated
-   before the input side opens, so the sampled charge does not see it. The
-   crossing then reads a margin of 45 mV on that row, and at ss the least
-   analog margin is 4.6 mV, on the gain-unit driver's enable inverter at the
-   samp edge.
+   through the 1 kOhm source, and a 1.699 V input rises by about 0.1 V for a
+   fraction of a nanosecond, above a 1.71 V supply. About 1 pF of MIM from
+   each input to vss in weilo_adc absorbed the kick (a margin of 45 mV at
+   that crossing), but it also changed how the T-switch's channel charge
+   divides between the input and the top plate, which the gain units were
+   sized on. The top plate held at a 1.70 V input moved by 0.6 mV, and dc8
+   at ss_1v71_0c read 65 and 959 for codes 64 and 960, the agreement bench
+   a difference of 1 LSB (CI run of `make check` on 8 cores). The capacitor
+   was removed. Not fixed: the crossing is listed in signoff/pending, and
+   the bootstrapped switch of the next release, whose gate follows the
+   input, replaces the T-switch's input-side gates.
 
 2. Capacitor DAC
 ----------------
@@ -709,10 +712,9 @@ third release, with the old gain-unit drivers' leak, note 2.15).
 
 The stress bench was also run once at ff_1v89_70c with vdd at 1.71 V
 (`signoff sim signoff/weilo.toml stress --corner ff_1v89_70c --at
-vdd=1.71`). Its analog rows were all met after the input filter of note
-1.7, whose cause that run showed, with a least margin of 45 mV on forward
-bias. Its switch rows fail on the boost's well device as at the three
-corners.
+vdd=1.71`). Every analog row was met there but the forward-bias peak of the
+gain switch's PMOS, 0.131 V (note 1.7), which is listed in signoff/pending.
+The switch's rows fail on the boost's well device as at the three corners.
 
 
 7. Model and trim

@@ -1,8 +1,8 @@
 # Weilo
 
-Weilo is a 10-bit, 200 kS/s fully differential successive-approximation ADC, delivered as an analog hard macro on SKY130 (sky130A) for wearable ECG and EEG acquisition. The input is sampled on the top plates of two binary cap_mim_m3_1 arrays through CMOS T-switches, whose top-side PMOS gate is kicked above vdd while the switch is open. A resistively loaded NMOS preamplifier, biased by a self-biased cascoded mirror, drives a StrongARM latch. SAR logic synthesised to sky130_fd_sc_hd sets the bottom plates with complementary set-and-test switching. Two gain units a side cancel the gain error that the fixed top-plate capacitance causes. A conversion takes 12 clock cycles of the 2.4 MHz clock: two to sample and ten to decide bits.
+Weilo is a 10-bit, 200 kS/s fully differential successive-approximation ADC, delivered as an analog hard macro on SKY130 (sky130A) for wearable ECG and EEG acquisition. The input is sampled on the top plates of two binary cap_mim_m3_1 arrays through CMOS T-switches, whose top-side PMOS gate is kicked above vdd while the switch is open. A resistively loaded NMOS preamplifier, biased by a self-biased cascoded mirror, drives a StrongARM latch. SAR logic synthesised to sky130_fd_sc_hd sets the bottom plates with complementary set-and-test switching, through one driver a bit whose rising and falling plates move together. Two gain units a side cancel the gain error that the fixed top-plate capacitance causes. A conversion takes 12 clock cycles of the 2.4 MHz clock: two to sample and ten to decide bits.
 
-This release adds the converter's behavioural model, whose parameters come from block simulations at the same corner and mismatch seed, the production trim of the two most significant capacitors, the logic's reset test and its run through the stock OpenROAD flow, and the datasheet (`doc/datasheet.rst`). The drawn capacitor array of one side, signed off on its own with DRC, LVS and its extraction, loads both sides of the converter's benches. The switches, comparator, DAC drivers and logic are schematics.
+This release holds every analog device to the kit's operating voltages. A stress bench judges every MOSFET of the analog cells over two full-scale conversions. The DAC drivers are rebuilt as one driver a bit with matched edges, the gain-unit drivers as tristate drivers whose wells no input forward-biases, and the latch's set-reset stage without stacked devices. The top-level transients run with ngspice's KLU solver and device bypass. The boosted T-switch stays until the bootstrapped switch of the next release, so the stress rows that only it fails are open (section 10). The drawn capacitor array of one side, signed off on its own with DRC, LVS and its extraction, loads both sides of the converter's benches. The switches, comparator, drivers and logic are schematics, and the datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -169,19 +169,21 @@ The plots are from the fifth mismatch sample at ff_1v89_70c (`signoff sim signof
 
 The SAR logic has three benches with no analog corner. logic_sim (`make logic-sim`) converts a fine ramp and trim-code sweeps around an ideal DAC and comparator that weigh the trim capacitors, and checks at every trial that each trim output equals its own pin ANDed with its own side's bit, for all 64 trim codes. logic_reset (`make logic-reset`) holds rst_n low while every input is unknown, then random with a fixed seed, and counts the output bits that are still unknown after reset. logic_flow (`make logic-flow`, `flow/logic_flow.sh`) runs the kit's stock OpenROAD flow on sar_logic for sky130hd in build/logic_flow, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of sky130_fd_sc_hd, a 2.4 MHz clock, a 5 % derate and a hold margin of 0.1 ns, and prints the worst slacks and the detailed router's violations from the flow's own reports. The flow synthesises the RTL again and adds port and hold buffers, so its netlist is not the Yosys netlist (`flow/synth.tcl`) that the converter's benches simulate as transistors. The planted fault trim_gating reverses the P-side trim bits of the 256 Cu capacitor and is caught by logic_bench.
 
+The converter's transients run at reltol = 1e-4. At 1e-3 a cut of dc8 skipped its MSB trial, because the kit's dfrtp flip-flop of the cycle counter lost its state within one time step at the clock edge, and the logic alone on an ideal clock failed the same way. That is the solver's integration error, not a race in the logic, so the RTL is unchanged (design note 4.7).
+
 ## 9. Files
 
 The sources are arranged as follows.
 
 | folder | contents |
 |---|---|
-| cells/ | xschem schematics of the seven leaf cells (cdac_array typed out by `layout/array_plan.py`) |
+| cells/ | xschem schematics of the eight leaf cells (cdac_array typed out by `layout/array_plan.py`) |
 | netlist/ | hand-written SPICE above the leaves: cdac, comparator, weilo_adc |
 | layout/ | sizing and placement script of the capacitor array, its placement table, the Magic script and the reduction of its extraction |
 | rtl/ | sar_logic.sv |
 | flow/ | Yosys synthesis script, the stock-flow script of sar_logic with its settings and constraints |
-| benches/ | ngspice testbenches, and the script that types out the bit sources of dac_gain |
-| python/weilo/ | ACM sizing, measurements, converter of the synthesised netlist to SPICE, the model, its block runs and benches, the trim procedure |
+| benches/ | ngspice testbenches, the kit inverter chain that sets the stress bench's peak limits, and the script that types out the bit sources of dac_gain |
+| python/weilo/ | ACM sizing, measurements, the stress bench's margins and save list, converter of the synthesised netlist to SPICE, the model, its block runs and benches, the trim procedure |
 | tests/ | Python tests, the logic testbench, planted faults |
 | signoff/ | locked limits, the sign-off configurations of the converter and the array, the open items |
 | crossings/ | configuration of the crossing runs, kept out of signoff/ because CI does not run it |
@@ -191,16 +193,22 @@ The preamplifier is sized by `python3 -m weilo.acm`, which fits n and mobility o
 
 ## 10. Open items
 
-This release is signed off. `signoff run signoff/weilo.toml` ends in SIGNOFF PASS with every binding row and own row met at every corner and sample, and `signoff/pending` holds only the printed stretch row below, with its reason. The drawn array is signed off (SIGNOFF PASS).
+`signoff run signoff/weilo.toml` ends in SIGNOFF OPEN: every binding row of the specification and every own row is met at every corner and sample but the rows in `signoff/pending`, which CI prints. The drawn array is signed off (SIGNOFF PASS).
 
-The model's SFDR after trim misses the specification's 72 dB stretch row in one of the 10 seeds at ff_1v89_70c (71.5 dB), and reads 72.2 to 78.3 dB in the others. The third harmonic sets it, from the odd part of the charge that the sample switch leaves when it opens (design note 7.5). A bootstrapped input switch, the specification's later work, would remove it. The stretch row is printed and gates nothing.
+The boosted T-switch fails five stress rows, which stay open until the bootstrapped switch of the next release replaces it. The well device of its boost is forward-biased by 0.16 to 0.20 V held for 1 ns and by up to 0.25 V at its peak at every corner, and its phase logic overshoots to |VGS| of 2.023 V, |VGD| of 2.053 V and |VDS| of 2.023 V at ff_1v89_70c, against peak limits of 2.012 and 1.997 V. Its top-side PMOS, which held 2.34 V at the MSB trial in the third release, now holds at most 1.91 V, because the matched drivers no longer pull the low top plate below its sampled level.
+
+The residual gain error at the crossing of ff, 70 C with a 1.71 V supply reads -0.105 % against the 0.1 % budget (`make crossings`), where the third release read -0.095 % with help from its gain-unit drivers' leak into a high input (design note 2.15). The three corners of the row are met. The gain units are re-centred with the redrawn array of the next release.
+
+At the crossing of ff, 70 C with a 1.71 V supply the stress bench reads 0.131 V of forward bias at the peak on a gain switch's PMOS, against 0.1 V, and at ss_1v71_0c that row is met by 1.7 mV. When the T-switch opens, its input-side gates kick a 1.699 V input about 0.1 V above the supply through the 1 kOhm source. A 1 pF filter on each input absorbed the kick but moved the sampled charge that the gain units were sized on, so it was not kept (design note 1.7). The bootstrapped switch replaces those gates.
+
+The model's SFDR after trim misses the specification's 72 dB stretch row in one of the 10 seeds at ff_1v89_70c (SFDR_FF), set by the third harmonic of the charge that the sample switch leaves when it opens (design note 7.5). The bootstrapped switch should remove it. The stretch row is printed and gates nothing.
 
 The model takes the comparator as an offset and a Gaussian noise drawn at each trial. It leaves out the latch's kickback onto the top plates, the DAC's settling and the switch's hold droop, which the transistor benches cover (dc8, dac_gain, switch), and the agreement bench compares the two at the eight DC inputs only. The model bench runs the comparator's decks in the same run as the arrays, so one seed draws both, but each deck draws its own devices, and the comparator of the noise deck is not the one of the offset deck.
 
-The effective fixed top-plate capacitance, about 220 fF a side with the switch's charge injection and the array's top-plate wiring, is above its 150 fF budget. It is cancelled by the gain units, whose metal plates keep the residual within 0.1 % at every corner (design notes 1.2, 2.7). The residual swings beyond 0.1 % at trim codes 000 and 111 (-0.195 % at ff and +0.184 % at ss), as the design review's DR15 expects. The agreement bench was run once at tt_1v80_27c with both trim codes at 001 and at 110 (design note 7.6).
+The effective fixed top-plate capacitance, about 220 fF a side with the switch's charge injection and the array's top-plate wiring, is above its 150 fF budget. It is cancelled by the gain units, whose metal plates keep the residual within 0.1 % at every corner (design notes 1.2, 2.7). The residual swings beyond 0.1 % at trim codes 000 and 111, as the design review's DR15 expects. The agreement bench was run once at tt_1v80_27c with both trim codes at 001 and at 110 in the third release (design note 7.6).
 
-The preamplifier contributes 0.29 to 0.36 mV rms of the comparator noise, above its 0.2 mV budget but inside the limit. The latch's estimate leaves out the reset devices' kT/C and the noise of regeneration, and the offset sweep leaves out the mismatch of the regenerative devices and any dynamic offset. The comparator's offset sigma of 8.45 mV is above the architecture's estimate of about 5 mV.
+The preamplifier contributes 0.29 to 0.36 mV rms of the comparator noise, above its 0.2 mV budget but inside the limit. The latch's estimate leaves out the reset devices' kT/C and the noise of regeneration, and the offset sweep leaves out the mismatch of the regenerative devices and any dynamic offset. The comparator's offset sigma of 8.45 mV over seeds 1 to 30 is above the architecture's estimate of about 5 mV and is not yet reconciled with a 300-seed run (design review T9, sixth release).
 
-The logic's flow closes timing on its own re-synthesised netlist, not on the Yosys netlist that the converter's benches simulate, and its Liberty corners (1.60 and 1.95 V) lie outside the macro's supply range because the kit has no views at 1.71 and 1.89 V. Its hold slack of 0.099 ns is what the flow's 0.1 ns hold margin and 0.2 ns clock uncertainty left.
+The logic's flow closes timing on its own re-synthesised netlist, not on the Yosys netlist that the converter's benches simulate, and its Liberty corners (1.60 and 1.95 V) lie outside the macro's supply range because the kit has no views at 1.71 and 1.89 V. The stress bench leaves the logic's standard cells out for the same reason.
 
-The static trims, the switches' boost and the preamplifier are simulated without mismatch in the converter's transistor benches. The switch's boost holds its level for a whole conversion at ff, 70 C, 1.71 V (design note 1.4), but its logic overshoots to 2.06 V for about 1 ns an edge at ff and 1.89 V, the pull-down of its boosted node carries 2.40 V across a reverse-biased junction, and in hold the switch draws up to 1.7 uA from a low input at ff, as recorded in design note 1.6. These come from plain ngspice decks of the switch, not from a bench of the project. Only the capacitor array is drawn, so the macro has no outline, pin placement or area yet.
+The static trims, the switches' boost and the preamplifier are simulated without mismatch in the converter's transistor benches, and the stress bench runs without mismatch. In hold the T-switch draws up to 1.7 uA from a low input at ff (design note 1.6). Only the capacitor array is drawn, so the macro has no outline, pin placement or area yet.
