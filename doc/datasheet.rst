@@ -173,9 +173,8 @@ The latency from the sampling instant to valid is 10 clock cycles
 (4.17 us at 2.4 MHz), and the throughput is one result every 12 cycles
 (200 kS/s).
 
-The delays below were read from the power bench (schematic with the drawn
-array's extraction, tt_1v80_27c, ``signoff sim signoff/weilo.toml power
---corner tt_1v80_27c``) at half of vdd, from the 50 % point of the clock
+The delays below were read from the power bench's run in the check
+(schematic with the drawn array's extraction, tt_1v80_27c) at half of vdd, from the 50 % point of the clock
 source ahead of its 50 Ohm resistor, over the four conversions of the run.
 The outputs drive 10 fF each.
 
@@ -236,8 +235,8 @@ simulate.
 
 The figure below shows one conversion of the power bench (schematic, drawn
 array's extraction, tt_1v80_27c, input at the centre of code 341, mid trim
-codes), made by ``make plots`` from
-``signoff sim signoff/weilo.toml power --corner tt_1v80_27c``.
+codes), drawn by ``make plots`` from the power bench's run in the check
+(POWER_RUN).
 
 .. image:: conversion.png
 
@@ -353,14 +352,14 @@ mismatch.
      - check, bench dc8 (every code exact)
    * - DC error at ff_1v89_70c with vdd at 1.71 V (at most 2)
      -
-     - 0
+     - 1
      -
      - LSB
      - sim dc8 --corner ff_1v89_70c --at vdd=1.71
    * - Comparator noise, estimate (at most 0.5)
-     - 0.304
-     - 0.334
-     - 0.375
+     - 0.302
+     - 0.330
+     - 0.371
      - mV rms
      - check, bench cmp_noise
    * - Preamplifier part of the noise, estimate
@@ -370,9 +369,9 @@ mismatch.
      - mV rms
      - check, bench cmp_noise
    * - Latch part, referred to the input, estimate
+     - 0.064
      - 0.075
-     - 0.088
-     - 0.101
+     - 0.086
      - mV rms
      - check, bench cmp_noise
    * - Preamplifier gain
@@ -382,9 +381,9 @@ mismatch.
      -
      - check, bench cmp_noise
    * - Decision time, 1.2 mV overdrive (at most 100 at ss)
-     - 0.31
-     - 0.39
-     - 0.53
+     - 0.41
+     - 0.51
+     - 0.72
      - ns
      - check at ss, bench cmp_speed; sim cmp_speed at tt and ff
    * - Tail saturation margin (at least 0 at ss)
@@ -395,8 +394,8 @@ mismatch.
      - check at ss, bench cmp_speed; sim cmp_speed at tt and ff
    * - Bias start-up time, worst of three cases (at most 10)
      - 0.28
-     - 0.38
-     - 0.54
+     - 0.37
+     - 0.53
      - us
      - check, bench startup
    * - Preamplifier tail current, operating point
@@ -426,34 +425,34 @@ mismatch.
      - LSB
      - check, bench switch
    * - Residual gain error at trim code 100 (-0.1 to 0.1)
-     - -0.078
-     - +0.000
+     - -0.086
+     - -0.001
      - +0.076
      - %
      - check, bench dac_gain
    * - Residual gain error at trim codes 000 and 111
-     - -0.195
-     - -0.119, +0.103
-     - +0.184
+     - -0.203
+     - -0.120, +0.102
+     - +0.183
      - %
      - check, bench dac_gain
    * - DAC step error 50 ns after an 896 LSB step
      - 0.0009
      - 0.0017
-     - 0.0064
+     - 0.0017
      - LSB
      - check, bench dac_gain
    * - Total power at 200 kS/s (at most 150, stretch 80)
      -
-     - 49.1
+     - 49.0
      -
      - uW
      - check at tt, bench power (section 5)
 
-The residual gain error at ff_1v89_70c with vdd at 1.71 V is -0.095 % and the
-step error there is 0.0030 LSB (sim dac_gain --corner ff_1v89_70c --at
-vdd=1.71). Every figure of the blocks also held at the six crossings of the
-specification's ranges (``make crossings``, recorded in the design notes,
+The residual gain error at ff, 70 C with vdd at 1.71 V is -0.105 %, beyond
+its 0.1 % budget, and the step error there is 0.0034 LSB (``make crossings``,
+corner ff_1v71_70c). Every other figure of the blocks held at the six
+crossings of the specification's ranges (recorded in the design notes,
 section 6).
 
 4.3 Device voltages
@@ -476,13 +475,52 @@ worst margins are given below (check, bench stress, schematic with the drawn
 array's extraction), for the sample switches with their phase logic and for
 every other analog device (565 MOSFETs in all).
 
-STRESS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Worst margin, held for 1 ns / peak (mV, at least 0)
+     - tt_1v80_27c
+     - ss_1v71_0c
+     - ff_1v89_70c
+   * - analog cells, |VGS|
+     - 128.7 / 101.4
+     - 220.3 / 166.5
+     - 37.6 / 32.0
+   * - analog cells, |VGD|
+     - 143.1 / 104.1
+     - 234.5 / 168.9
+     - 53.0 / 34.2
+   * - analog cells, |VDS|
+     - 143.1 / 103.9
+     - 230.2 / 192.1
+     - 53.0 / 21.2
+   * - analog cells, forward body bias
+     - 65.6 / 39.6
+     - 73.4 / 1.7
+     - 61.5 / 41.8
+   * - sample switches, |VGS|
+     - 64.1 / 87.6
+     - 110.3 / 172.2
+     - 36.2 / -11.4
+   * - sample switches, |VGD|
+     - 64.1 / 57.5
+     - 110.3 / 164.3
+     - 36.2 / -41.1
+   * - sample switches, |VDS|
+     - 108.1 / 72.6
+     - 184.2 / 172.6
+     - 13.9 / -26.4
+   * - sample switches, forward body bias
+     - -99.2 / -128.8
+     - -56.4 / -94.1
+     - -85.2 / -151.4
 
 The boosted T-switch fails its forward-bias rows at every corner, on the
 well device of its boost, and its peak rows at ff, on its phase logic. These
 rows stay open until the bootstrapped switch replaces it. The reference
-droops to VREF_DROOP V at the MSB trial through its 50 Ohm source (tt, ss and
-ff), and the DAC still settles to within DAC_STEP LSB 50 ns after an 896 LSB
+droops to 1.086, 1.107 and 1.063 V at the MSB trial through its 50 Ohm source (tt, ss and
+ff), and the DAC still settles to within 0.0017 LSB 50 ns after an 896 LSB
 step, so no decoupling capacitor is placed on vref.
 
 5. Power
@@ -491,9 +529,8 @@ step, so no decoupling capacitor is placed on vref.
 The power bench converts an input at the centre of code 341 at 200 kS/s with
 mid trim codes and 10 fF on each output, and averages the power of each
 source over three whole conversions after the first. The supply, reference and
-clock figures in the table below are what it prints (``signoff sim
-signoff/weilo.toml power --corner tt_1v80_27c``, schematic with the drawn
-array's extraction), and agree with the check's 49.1 uW total.
+clock figures in the table below are what it prints in the check (bench
+power at tt_1v80_27c, schematic with the drawn array's extraction).
 
 .. list-table::
    :header-rows: 1
@@ -503,7 +540,7 @@ array's extraction), and agree with the check's 49.1 uW total.
      - Power (uW)
      - How it was obtained
    * - Supply vdd, all blocks
-     - 38.62
+     - 38.32
      - power bench
    * - of which the preamplifier
      - 24.16
@@ -511,16 +548,16 @@ array's extraction), and agree with the check's 49.1 uW total.
        the check (13.42 uA, which the load resistors carry from vdd) times
        1.80 V
    * - of which the bias mirror, latch, switch and driver gates, and logic
-     - 14.46
+     - 14.16
      - supply power less the preamplifier's, not split further
    * - Reference vref, DAC charge
-     - 10.44
+     - 10.64
      - power bench
    * - Clock source
-     - 0.025
+     - 0.024
      - power bench
    * - Total
-     - 49.08
+     - 48.98
      - power bench (specification's limit 150, stretch 80)
 
 The power bench runs at tt_1v80_27c alone, as the specification states power
@@ -585,26 +622,26 @@ figure is the worst of those seeds.
      - Run
    * - Peak DNL before trim (LSB, printed)
      - 0.203
-     - 0.266
+     - 0.251
      - 0.408
      - model, 10 seeds
    * - Peak DNL after trim (at most 0.5 LSB)
-     - 0.219
+     - 0.203
      - 0.217
      - 0.205
      - model, 10 seeds
    * - SNDR after trim, 1 kHz at -1 dBFS (at least 56 dB)
-     - 59.88
-     - 60.03
-     - 59.39
+     - 59.94
+     - 60.06
+     - 59.45
      - model, 10 seeds
    * - SFDR after trim, 1 kHz at -1 dBFS (stretch, at least 72 dB)
      - 79.0
-     - 81.9
+     - 81.7
      - 71.5
      - model, 10 seeds
    * - SNDR without mismatch (own limit, at least 59 dB)
-     - 59.92
+     - 59.95
      -
      -
      - model, no mismatch
@@ -633,7 +670,7 @@ that corner (``make plots``).
 
 The model's residual gain error at trim code 100, from its fixed capacitance
 and sampled charge, is +0.017, +0.090 and -0.067 % at tt, ss and ff without
-mismatch, against dac_gain's +0.000, +0.077 and -0.078 % on transistors
+mismatch, against dac_gain's -0.001, +0.076 and -0.086 % on transistors
 (agreement bench, own row model_gain_check, at most 0.05 % apart). At the
 eight DC inputs the model and the transistors give the same codes at every
 corner. The array's own DNL, from

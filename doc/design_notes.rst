@@ -251,8 +251,10 @@ plain ngspice were exploration decks outside the project.
    macro with its logic, full scale at tt, ss and ff, the two MSB plates
    cross 0.6 V within 1.4 ns of each other at tt, at the same instant at ff
    and within 2 to 5.5 ns at ss, where the falling plate leads and the low
-   top plate dips by at most 12 mV. Every bottom plate stays within -0.035
-   and +1.25 V.
+   top plate dips by at most 12 mV. Over the two judged conversions of the
+   stress bench in the CI run, the binary, trim and termination plates stay
+   within -0.080 and +1.27 V and the top plates within 0.489 and 1.727 V at
+   the three corners.
 
 2.13 Model bins of fingered devices
    A fingered nfet of 8 x 0.42 um carried 6.4 uA/um instead of 124 uA/um,
@@ -289,8 +291,11 @@ plain ngspice were exploration decks outside the project.
    copy of the new driver with its well on vref recovered +0.0035 %, while a
    50 % longer enable delay moved the residual by +0.0003 % and an output
    three times stronger by +0.0002 % (dac_gain at ff_1v89_70c, vdd 1.71 V),
-   so no overlap is involved. Not fixed: the gain units are re-centred with
-   the redrawn array of the next release, and the crossing is listed in
+   so no overlap is involved. dc8 at that crossing reads 961 for code 960
+   and the other seven codes exactly (`signoff sim signoff/weilo.toml dc8
+   --corner ff_1v89_70c --at vdd=1.71`), within the 2 LSB limit but no
+   longer exact. Not fixed: the gain units are re-centred with the redrawn
+   array of the next release, and the crossing is listed in
    signoff/pending.
 
 3. Comparator and bias

@@ -345,8 +345,7 @@ own, and the runs that cover them are named in the last column.
        corrected for the top plate's loading, so the two plates of a
        trial move together (design notes 2.8 to 2.12).
      - stress bench, rows stress_analog_* at every corner (bottom plates
-       within -0.035 and +1.25 V in design note 2.12); dac_gain step
-       error
+       down to -0.080 V, design note 2.12); dac_gain step error
    * - T3
      - The gain-unit drivers' PMOS drains follow the input during sampling
        while their well sits at vref, a forward bias of up to 0.52 V.
