@@ -24,40 +24,48 @@ The table below gives every figure of this release with the run that made it. `c
 | figure | limit | value at tt / ss / ff | from | run |
 |---|---|---|---|---|
 | dc8.max_error_lsb, rows dc_typical and dc_corners | at most 2 LSB | 0 / 0 / 0 (codes 64, 200, 341, 490, 533, 682, 823, 960 exact) | schematic, extracted array | check |
-| dc8.max_error_lsb at ff, 70 C, 1.71 V | at most 2 LSB | 0 (every code exact) | schematic, extracted array | sim dc8 ff_1v89_70c with --at vdd=1.71 |
-| power.total_uw, rows power and power_stretch | at most 150 uW (stretch 80) | 49.1 at tt (supply 38.6, reference 10.4, clock 0.03) | schematic, extracted array | check |
-| startup.settle_us, row bias_startup | at most 10 us | 0.38 / 0.54 / 0.28 | schematic, comparator alone | check |
+| dc8.max_error_lsb at ff, 70 C, 1.71 V | at most 2 LSB | 1 (code 960 reads 961, the other seven exact; 0 in the third release) | schematic, extracted array | sim dc8 ff_1v89_70c with --at vdd=1.71 |
+| stress.analog_*_held_margin_mv, own rows stress_analog_vgs_held, _vgd_held, _vds_held, _vbs_held | at least 0 mV | least of the four 65.6 / 73.4 / 37.6 (vbs / vbs / vgs) | schematic, extracted array | check |
+| stress.analog_*_peak_margin_mv, own rows stress_analog_vgs_peak, _vgd_peak, _vds_peak, _vbs_peak | at least 0 mV | least of the four 39.6 / 1.7 / 21.2 (vbs / vbs / vds) | schematic, extracted array | check |
+| stress.switch_vgs_held_margin_mv, _vgd_held, _vds_held, own rows of the sample switches | at least 0 mV | least of the three 64.1 / 110.3 / 13.9 | schematic, extracted array | check |
+| stress.switch_vbs_held_margin_mv and _vbs_peak, own rows (pending) | at least 0 mV | -99.2 and -128.8 / -56.4 and -94.1 / -85.2 and -151.4 | schematic, extracted array | check |
+| stress.switch_vgs_peak, _vgd_peak and _vds_peak margins, own rows (pending at ff) | at least 0 mV | met at tt and ss; -11.4, -41.1 and -26.4 at ff | schematic, extracted array | check |
+| stress.analog_vbs_peak_margin_mv at ff, 70 C, 1.71 V (listed in pending) | at least 0 mV | -31.4 (gain switch PMOS, 0.131 V) | schematic, extracted array | sim stress ff_1v89_70c with --at vdd=1.71 |
+| stress.code_high and code_low, the judged conversions | within 2 LSB of 1023 and 0 | 1023 / 1022 / 1023 and 0 at every corner (+511 LSB sits on the transition from 1022 to 1023) | schematic, extracted array | check |
+| power.total_uw, rows power and power_stretch | at most 150 uW (stretch 80) | 48.98 at tt (supply 38.32, reference 10.64, clock 0.02) | schematic, extracted array | check |
+| startup.settle_us, row bias_startup | at most 10 us | 0.37 / 0.53 / 0.28 | schematic, comparator alone | check |
 | startup.tail_op_ua, band of the startup bench | 6.7 to 26.8 uA | 13.42 / 11.45 / 16.76 | schematic, comparator alone | check |
-| cmp_noise.noise_mv, row comparator_noise (estimate) | at most 0.5 mV rms | 0.334 / 0.304 / 0.375 | schematic, extracted array | check |
-| cmp_noise.preamp_mv and latch_mv, printed (estimates referred to the input) | none | 0.322 and 0.088 / 0.295 and 0.075 / 0.361 and 0.101 | schematic, extracted array | check |
+| cmp_noise.noise_mv, row comparator_noise (estimate) | at most 0.5 mV rms | 0.330 / 0.302 / 0.371 | schematic, extracted array | check |
+| cmp_noise.preamp_mv and latch_mv, printed (estimates referred to the input) | none | 0.322 and 0.075 / 0.295 and 0.064 / 0.361 and 0.086 | schematic, extracted array | check |
 | cmp_noise.preamp_gain, printed | none | 8.10 / 8.22 / 7.97 | schematic, extracted array | check |
-| cmp_speed.decision_ns, row comparator_decision | at most 100 ns | 0.53 at ss | schematic, extracted array | check |
+| cmp_speed.decision_ns, row comparator_decision | at most 100 ns | 0.72 at ss | schematic, extracted array | check |
 | cmp_speed.tail_margin_mv, own row tail_margin | at least 0 mV | 61.6 at ss | schematic, extracted array | check |
 | cmp_offset.offset_abs_mv, own row comparator_offset (no mismatch) | at most 0.47 mV | 0.000 / 0.000 / 0.000 | schematic, comparator alone | check |
 | cmp_offset.offset_mv, own row comparator_offset_spread (sigma of 30 fixed seeds, printed) | none | 8.45 / 8.45 / 8.46 | schematic, comparator alone | check |
 | switch.ron_max_ohm, own row switch_ron | at most 1600 Ohm | 1342 at ss | schematic, switch alone with kit MIM loads | check |
 | switch.droop_lsb, own row switch_droop | at most 0.1 LSB | 0.0061 at ff, 1.71 V | schematic, switch alone with kit MIM loads | check |
 | switch.droop_high_lsb, own row switch_droop_high | at most 0.1 LSB | 0.00044 at ff, 1.71 V | schematic, switch alone with kit MIM loads | check |
-| dac_gain.gain_err_100_pct, own row dac_residual_gain | -0.1 to 0.1 % | +0.000 / +0.076 / -0.078 | schematic, extracted array | check |
-| dac_gain.gain_err_000_pct and gain_err_111_pct, printed | none | -0.119 and +0.103 / -0.046 and +0.184 / -0.195 and +0.022 | schematic, extracted array | check |
-| dac_gain.step_err_50ns_lsb, printed | none (budget 0.1 LSB) | 0.0017 / 0.0064 / 0.0009 | schematic, extracted array | check |
-| dac_gain.step_err_50ns_lsb and gain_err_100_pct at ff, 70 C, 1.71 V | none (budget 0.1 LSB), own row -0.1 to 0.1 % | 0.0030 and -0.095 | schematic, extracted array | sim dac_gain ff_1v89_70c with --at vdd=1.71 |
+| dac_gain.gain_err_100_pct, own row dac_residual_gain | -0.1 to 0.1 % | -0.001 / +0.076 / -0.086 | schematic, extracted array | check |
+| dac_gain.gain_err_000_pct and gain_err_111_pct, printed | none | -0.120 and +0.102 / -0.047 and +0.183 / -0.203 and +0.013 | schematic, extracted array | check |
+| dac_gain.step_err_50ns_lsb, printed | none (budget 0.1 LSB) | 0.0017 / 0.0017 / 0.0009 | schematic, extracted array | check |
+| dac_gain.step_err_50ns_lsb and gain_err_100_pct at ff, 70 C, 1.71 V (the latter listed in pending) | none (budget 0.1 LSB), own row -0.1 to 0.1 % | 0.0034 and -0.105 | schematic, extracted array | make crossings (ff_1v71_70c) |
 | dac_gain.c256_over_c1, printed | none (253.66 from the sizes) | 253.62 at tt | schematic, extracted array | check |
 | logic_sim.failures, row logic_bench | 0 | 0 (every code from 0 to 1023 found in order, every trim output checked at all 64 trim codes) | RTL | check |
 | logic_reset.unknown_outputs, row logic_reset | 0 | 0 (45 output bits) | RTL | check |
 | logic_flow.setup_slack_ns, row logic_setup_slack | at least 0 ns | 106.97 (slow corner) | routed logic, stock flow | check |
 | logic_flow.hold_slack_ns, row logic_hold_slack | at least 0 ns | 0.099 (fast corner) | routed logic, stock flow | check |
 | logic_flow.route_violations, row logic_route | 0 | 0 | routed logic, stock flow | check |
-| model.dnl_untrimmed_lsb, row dnl_untrimmed (printed), worst of 10 seeds | none | 0.203 / 0.266 / 0.408 | model | check |
-| model.dnl_trimmed_lsb, row dnl_trimmed, worst of 10 seeds | at most 0.5 LSB | 0.219 / 0.217 / 0.205 | model | check |
-| model.sndr_db, row sndr_trimmed, worst of 10 seeds | at least 56 dB | 59.88 / 60.03 / 59.39 | model | check |
-| model.sfdr_db, row sfdr_stretch (stretch), worst of 10 seeds | at least 72 dB | 79.0 / 81.9 / 71.5 (9 of 10 seeds at ff above 72) | model | check |
-| model.sndr_db without mismatch, own row sndr_nominal | at least 59 dB | 59.92 at tt | model | check |
-| model.noise_mv and offset_mv, the comparator as the model takes it | none | noise 0.329 to 0.340 / 0.300 to 0.311 / 0.370 to 0.382 mV, offset -10.1 to +15.5 mV | model's block runs | check |
+| model.dnl_untrimmed_lsb, row dnl_untrimmed (printed), worst of 10 seeds | none | 0.203 / 0.251 / 0.408 | model | check |
+| model.dnl_trimmed_lsb, row dnl_trimmed, worst of 10 seeds | at most 0.5 LSB | 0.203 / 0.217 / 0.205 | model | check |
+| model.sndr_db, row sndr_trimmed, worst of 10 seeds | at least 56 dB | 59.94 / 60.06 / 59.45 | model | check |
+| model.sfdr_db, row sfdr_stretch (stretch), worst of 10 seeds | at least 72 dB | 79.0 / 81.7 / 71.5 (9 of 10 seeds at ff above 72) | model | check |
+| model.sndr_db without mismatch, own row sndr_nominal | at least 59 dB | 59.95 at tt | model | check |
 | agreement.max_code_diff_lsb, row agreement | at most 1 LSB | 0 / 0 / 0 (all eight codes equal) | model and transistors, extracted array | check |
-| agreement.gain_err_diff_pct, own row model_gain_check | -0.05 to 0.05 % | +0.017 / +0.013 / +0.011 (model +0.017 / +0.090 / -0.067 against dac_gain +0.000 / +0.077 / -0.078) | model and transistors, extracted array | check |
+| agreement.gain_err_diff_pct, own row model_gain_check | -0.05 to 0.05 % | +0.018 / +0.014 / +0.019 (model +0.017 / +0.090 / -0.067 against dac_gain -0.001 / +0.076 / -0.086) | model and transistors, extracted array | check |
 
-The comparator's input-referred offset with mismatch has a mean of 2.4 mV, a sigma of 8.45 mV (3.6 LSB) and a range of -15.3 to +21.1 mV over 30 fixed seeds, at each of the three corners (check, row comparator_offset_spread). It is the DC offset of the preamplifier (sigma 8.7 mV alone) together with the latch's input pair referred through the preamplifier gain, from a DC sweep with the latch held in its integration phase. It shifts every code alike, and no limit of the specification bounds it. The same sweep without mismatch reads 0.000 mV.
+The stress bench judges 465 analog MOSFETs outside the sample switches and the 100 of the two switches with their phase logic, over the last two of three conversions from reset (+511 and -512 LSB), for |VGS|, |VGD|, |VDS| and forward body bias. A level held for 1 ns is held to 1.95 V (forward bias 0.3 V for an NMOS, 0.1 V for a PMOS) and a peak to what five kit inv_2 at fanout four reach at ff with a 1.95 V supply (2.012 V for |VGS| and |VGD|, 1.997 V for |VDS|, design note 5.9). The sar_logic standard cells are left out, because the kit characterises them only up to that supply. Each row prints its worst device and instant in the run folder's stress_report.txt. On the third release the same bench counted 98, 53 and 146 devices over a held limit at tt, ss and ff (design note 5.8).
+
+The comparator's input-referred offset with mismatch has a sigma of 8.45 mV (3.6 LSB) over 30 fixed seeds at each of the three corners (check, row comparator_offset_spread). It is the DC offset of the preamplifier together with the latch's input pair referred through the preamplifier gain, from a DC sweep with the latch held in its integration phase. It shifts every code alike, and no limit of the specification bounds it. The same sweep without mismatch reads 0.000 mV.
 
 Rows that are not met or not built are listed in `signoff/pending`, which CI prints.
 
@@ -93,13 +101,13 @@ The commands below cover normal use.
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges (not in CI, recorded in `doc/design_notes.rst`, section 6) |
 | `make check` | builds everything from source, runs the Python tests, `signoff run signoff/cdac_array.toml` and `signoff run signoff/weilo.toml` whole, and prints `signoff/pending` |
 
-`make check` is the test command that CI (`.ci/run`) calls. From a fresh clone with an empty HOME it took 37.1 minutes on 8 cores, of which the converter's spec check took 35.6 (section 5). The array's sign-off and the converter's both ended in SIGNOFF PASS, and the three planted faults of the converter and the one of the array were caught. `make logic-sim`, `make logic-reset` and `make logic-flow` run the logic's benches alone.
+`make check` is the test command that CI (`.ci/run`) calls. From a fresh clone with an empty HOME it took 15.3 minutes on 8 cores, with at most 8.9 GB of memory in use, and 47.4 minutes on 2 cores (`.ci/run` under `taskset -c 0,1` on a fresh clone), with at most 5.3 GB (section 5). The array's sign-off ended in SIGNOFF PASS and the converter's in SIGNOFF OPEN, with only the rows of `signoff/pending` open, and the three planted faults of the converter and the one of the array were caught. `make logic-sim`, `make logic-reset` and `make logic-flow` run the logic's benches alone.
 
-## 5. Run time of the top-level transient
+## 5. Run time of the top-level transients
 
-The dc8 transient simulates the whole macro for 46 us on one thread: 1,242 MOSFETs of synthesised logic and 1,195 analog MOSFETs, 1,040 of them in the 80 DAC driver units and 100 in the two sample switches, with the drawn array's extraction on both sides. In this release's CI run it took 23.4 minutes at tt_1v80_27c, 25.0 at ss_1v71_0c and 23.4 at ff_1v89_70c, side by side with the other runs on every core. Beside two other runs, dc8 with the flat extraction took 24.5 minutes at tt and 24.7 at ss, against 18.4 and 19.3 with the schematic array, so the converter's benches load the group-merged extraction of section 6. The dc8, power and agreement benches carry a time limit of 60 minutes.
+The dc8 transient simulates the whole macro for 46 us on one thread: 1,242 MOSFETs of synthesised logic and 565 analog MOSFETs, 408 of them in the 36 DAC drivers and 100 in the two sample switches, with the drawn array's extraction on both sides. The dc8, power and stress decks, and the agreement bench's copy of dc8, set `option klu` and `option bypass=1` in their control blocks. They are not [spice] options, because every bench shares those and KLU breaks .noise. On the whole dc8 at ss_1v71_0c and ff_1v89_70c the two options left every code equal and moved the residues at the decision instants by at most 0.0013 LSB, and one driver a bit with them made the transient about three times faster (design note 5.7). A top-level transient now holds about 1.25 GB, against 1.7 GB.
 
-The agreement bench runs the same transient at each corner, after a dac_gain run of about 3 minutes and the model's block runs, so CI holds seven such transients on its 8 cores (dc8 and agreement at three corners, power at one), and the eighth core takes the model's 31 runs, the comparator's 93 offset sweeps and the short benches. The agreement runs started 8 minutes after dc8, took 25.9 to 27.4 minutes each and ended last, about 10 minutes after dc8. The whole check took 37.1 minutes, over the 30 minutes that CI aims at. They cannot share dc8's runs, because benches share no results, and a shorter deck would no longer be dc8's.
+In the CI run of section 4 on 8 cores, dc8 took 9.5, 9.4 and 8.7 minutes at tt, ss and ff, power 3.9 minutes, the agreement runs 10.5 to 11.0 minutes each after their model and dac_gain runs, and stress 3.0 minutes a corner, side by side with the other runs, against 23.4 to 25.0 minutes for dc8 in the third release. The whole check took 15.3 minutes, within the 30 minutes that CI aims at. On 2 cores the transients run two at a time: dc8 took 8.1 to 8.4 minutes a corner, the agreement runs 9.5 to 10.3 minutes and stress 2.2 minutes a corner, and the whole check 47.4 minutes, well inside CI's 120 minutes (101 minutes for the third release). Both runs were made on commit 10bc163, whose circuits, benches and configuration are those of this release. The dc8, power and agreement benches keep their time limit of 60 minutes, and stress has 15.
 
 ## 6. Drawn capacitor array
 
@@ -157,13 +165,13 @@ The model bench prints the DNL of a ramp of 64 points a code before and after tr
 
 The production trim (`python/weilo/trim.py`) sees only codes. A ramp is converted at the mid trim codes, and the error at each transition where the 256 Cu and 128 Cu capacitors switch (codes 255 to 256, 511 to 512 and 767 to 768) is read from the cumulative code histogram as the step between lines fitted on either side. One step of either trim moves a transition by 0.125 LSB (the 128 Cu trim moves code 512 the other way), so the procedure predicts the three errors at all 64 code pairs and picks the pair with the smallest worst error. A code beyond the range is replaced by the nearest end code, and the procedure says so.
 
-The planted fault preamp_tail_slip narrows the preamplifier's tail device from 60 to 6 um. The model bench then reads a comparator noise of 0.91 mV and an SNDR of 56.5 dB at tt_1v80_27c without mismatch (`signoff sim signoff/weilo.toml model --corner tt_1v80_27c --samples 0` on a patched copy, and 56.509 dB in the faults check of the CI run), which fails the own row sndr_nominal (59 dB, the SNDR that quantisation and the specification's 0.5 mV noise limit allow). The fault reruns that one run rather than the 30 mismatch runs of the locked rows.
+The planted fault preamp_tail_slip narrows the preamplifier's tail device from 60 to 6 um. The model bench then reads a comparator noise of 0.86 mV and an SNDR of 56.8 dB at tt_1v80_27c without mismatch (56.797 dB in the faults check of the CI run of section 4; 0.91 mV and 56.5 dB in the third release, before the latch's gate capacitors and the finger-width binning), which fails the own row sndr_nominal (59 dB, the SNDR that quantisation and the specification's 0.5 mV noise limit allow). The fault reruns that one run rather than the 30 mismatch runs of the locked rows.
 
 ![DNL before and after trim](doc/dnl.png)
 
 ![spectrum](doc/spectrum.png)
 
-The plots are from the fifth mismatch sample at ff_1v89_70c (`signoff sim signoff/weilo.toml model --corner ff_1v89_70c`), the seed with the largest DNL before trim at that corner, drawn by `make plots` (`doc/plots.py`). The third harmonic limits SFDR at ff. It comes from the odd part of the charge that the switch leaves when it opens.
+The plots are from the fifth mismatch sample at ff_1v89_70c in the model bench's run of the check (section 4), the seed with the largest DNL before trim at that corner, drawn by `make plots` (`doc/plots.py`, with POWER_RUN and MODEL_RUN set to that run's folders). The third harmonic limits SFDR at ff. It comes from the odd part of the charge that the switch leaves when it opens.
 
 ## 8. Logic
 
@@ -197,11 +205,11 @@ The preamplifier is sized by `python3 -m weilo.acm`, which fits n and mobility o
 
 The boosted T-switch fails five stress rows, which stay open until the bootstrapped switch of the next release replaces it. The well device of its boost is forward-biased by 0.16 to 0.20 V held for 1 ns and by up to 0.25 V at its peak at every corner, and its phase logic overshoots to |VGS| of 2.023 V, |VGD| of 2.053 V and |VDS| of 2.023 V at ff_1v89_70c, against peak limits of 2.012 and 1.997 V. Its top-side PMOS, which held 2.34 V at the MSB trial in the third release, now holds at most 1.91 V, because the matched drivers no longer pull the low top plate below its sampled level.
 
-The residual gain error at the crossing of ff, 70 C with a 1.71 V supply reads -0.105 % against the 0.1 % budget (`make crossings`), where the third release read -0.095 % with help from its gain-unit drivers' leak into a high input (design note 2.15). The three corners of the row are met. The gain units are re-centred with the redrawn array of the next release.
+The residual gain error at the crossing of ff, 70 C with a 1.71 V supply reads -0.105 % against the 0.1 % budget (`make crossings`), where the third release read -0.095 % with help from its gain-unit drivers' leak into a high input (design note 2.15). dc8 at that crossing reads 961 for code 960 and the other seven codes exactly, within the 2 LSB limit. The three corners of the row are met. The gain units are re-centred with the redrawn array of the next release.
 
 At the crossing of ff, 70 C with a 1.71 V supply the stress bench reads 0.131 V of forward bias at the peak on a gain switch's PMOS, against 0.1 V, and at ss_1v71_0c that row is met by 1.7 mV. When the T-switch opens, its input-side gates kick a 1.699 V input about 0.1 V above the supply through the 1 kOhm source. A 1 pF filter on each input absorbed the kick but moved the sampled charge that the gain units were sized on, so it was not kept (design note 1.7). The bootstrapped switch replaces those gates.
 
-The model's SFDR after trim misses the specification's 72 dB stretch row in one of the 10 seeds at ff_1v89_70c (SFDR_FF), set by the third harmonic of the charge that the sample switch leaves when it opens (design note 7.5). The bootstrapped switch should remove it. The stretch row is printed and gates nothing.
+The model's SFDR after trim misses the specification's 72 dB stretch row in one of the 10 seeds at ff_1v89_70c (71.5 dB), set by the third harmonic of the charge that the sample switch leaves when it opens (design note 7.5). The bootstrapped switch should remove it. The stretch row is printed and gates nothing.
 
 The model takes the comparator as an offset and a Gaussian noise drawn at each trial. It leaves out the latch's kickback onto the top plates, the DAC's settling and the switch's hold droop, which the transistor benches cover (dc8, dac_gain, switch), and the agreement bench compares the two at the eight DC inputs only. The model bench runs the comparator's decks in the same run as the arrays, so one seed draws both, but each deck draws its own devices, and the comparator of the noise deck is not the one of the offset deck.
 
