@@ -101,7 +101,7 @@ The commands below cover normal use.
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges (not in CI, recorded in `doc/design_notes.rst`, section 6) |
 | `make check` | builds everything from source, runs the Python tests, `signoff run signoff/cdac_array.toml` and `signoff run signoff/weilo.toml` whole, and prints `signoff/pending` |
 
-`make check` is the test command that CI (`.ci/run`) calls. From a fresh clone with an empty HOME it took 15.3 minutes on 8 cores, with at most 8.9 GB of memory in use, and 47.4 minutes on 2 cores (`.ci/run` under `taskset -c 0,1` on a fresh clone), with at most 5.3 GB (section 5). The array's sign-off ended in SIGNOFF PASS and the converter's in SIGNOFF OPEN, with only the rows of `signoff/pending` open, and the three planted faults of the converter and the one of the array were caught. `make logic-sim`, `make logic-reset` and `make logic-flow` run the logic's benches alone.
+`make check` is the test command that CI (`.ci/run`) calls. From a fresh clone with an empty HOME it took 15.3 minutes on 8 cores, with at most 8.9 GB of memory in use, and 47.4 minutes on 2 cores (`.ci/run` under `taskset -c 0,1` on a fresh clone), with at most 5.3 GB (section 5). A second run on 8 cores, on the commit that added these figures to the README, took 19.0 minutes with every figure the same. The array's sign-off ended in SIGNOFF PASS and the converter's in SIGNOFF OPEN, with only the rows of `signoff/pending` open, and the three planted faults of the converter and the one of the array were caught. `make logic-sim`, `make logic-reset` and `make logic-flow` run the logic's benches alone.
 
 ## 5. Run time of the top-level transients
 
