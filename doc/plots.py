@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from weilo import linearity
-from weilo.measure import MeasureError, read_wrdata
+from weilo.measure import MeasureError, crossings, read_wrdata
 
 SIZE_IN    = (6.0, 3.5)
 DPI        = 100
@@ -40,12 +40,6 @@ def read_columns(path, names):
         raise PlotError(str(problem)) from None
 
 
-def rising_edges(t, v, level):
-    above = v > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
-
-
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
@@ -60,7 +54,7 @@ def plot_conversion(run, target):
     columns = read_columns(Path(run) / "power.txt", POWER_COLUMNS)
     t = columns["time"]
     half = 0.5 * np.median(columns["v(vdd)"])
-    samples = rising_edges(t, columns["v(xadc.samp)"], half)
+    samples = crossings(t, columns["v(xadc.samp)"], half, rising=True)
     if samples.size < 3:
         raise PlotError(f"{run}: fewer than three sampling phases in power.txt")
 
@@ -71,7 +65,7 @@ def plot_conversion(run, target):
     top_p = columns["v(xadc.top_p)"][window]
     top_n = columns["v(xadc.top_n)"][window]
     samp = columns["v(xadc.samp)"][window] > half
-    latches = rising_edges(t, columns["v(xadc.cmp_clk)"], half)
+    latches = crossings(t, columns["v(xadc.cmp_clk)"], half, rising=True)
     latches = (latches[(latches > start) & (latches < stop)] - start) * 1e6
 
     figure, (plates, difference) = plt.subplots(2, 1, sharex=True, figsize=SIZE_IN)

@@ -76,6 +76,20 @@ def test_crossing_time_direction():
     assert measure.crossing_time(t, y, 0.5, True, after=1.0) == pytest.approx(2.5)
 
 
+def test_crossings_every_edge():
+    t = np.linspace(0.0, 4.0, 9)
+    y = np.array([0, 1, 0, 1, 0, 1, 0, 1, 0], dtype=float)
+    assert measure.crossings(t, y, 0.25, True) == pytest.approx([0.125, 1.125, 2.125, 3.125])
+    assert measure.crossings(t, y, 0.25, False) == pytest.approx([0.875, 1.875, 2.875, 3.875])
+    assert measure.crossings(t, np.zeros(9), 0.25, True).size == 0
+
+
+def test_crossings_garbled_fails():
+    t = np.linspace(0.0, 1.0, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(t, np.array([0.0, np.nan, 1.0]), 0.5, True)
+
+
 def test_crossing_time_none():
     t = np.array([0.0, 1.0, 2.0])
     with pytest.raises(MeasureError):

@@ -73,19 +73,24 @@ def settle_time(t, y, target, origin, band=0.05):
     return max(0.0, t[last + 1] - origin)
 
 
-def crossing_time(t, y, level, rising, after=0.0):
-    """First time after `after` that y crosses level in the given direction, interpolated."""
+def crossings(t, y, level, rising):
+    """Every time that y crosses level in the given direction, interpolated."""
     t, y = check_series(t, y)
     above = y > level
     if rising:
         edges = np.nonzero(~above[:-1] & above[1:])[0]
     else:
         edges = np.nonzero(above[:-1] & ~above[1:])[0]
-    for index in edges:
-        t0, t1, y0, y1 = t[index], t[index + 1], y[index], y[index + 1]
-        when = t0 + (level - y0) * (t1 - t0) / (y1 - y0)
-        if when >= after:
-            return when
+    t0, t1, y0, y1 = t[edges], t[edges + 1], y[edges], y[edges + 1]
+    return t0 + (level - y0) * (t1 - t0) / (y1 - y0)
+
+
+def crossing_time(t, y, level, rising, after=0.0):
+    """First time after `after` that y crosses level in the given direction, interpolated."""
+    times = crossings(t, y, level, rising)
+    times = times[times >= after]
+    if times.size:
+        return float(times[0])
     direction = "rising" if rising else "falling"
     raise MeasureError(f"no {direction} crossing of {level:g} after {after:g}")
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from weilo.measure import MeasureError, sample_codes
+from weilo.measure import MeasureError, crossings, sample_codes
 
 # ------------------------------------------------------------------------------
 # Limits
@@ -423,18 +423,12 @@ def judge(devices, columns, start, stop):
 # ------------------------------------------------------------------------------
 def judged_window(time, samp, threshold):
     """From the first rising edge of samp in the saved data to the third, or the end."""
-    above = samp > threshold
-    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    rises = crossings(time, samp, threshold, rising=True)
     if len(rises) < 2:
         raise MeasureError(f"{len(rises)} rising edges of samp, at least two needed")
-
-    def when(index):
-        t0, t1, y0, y1 = time[index], time[index + 1], samp[index], samp[index + 1]
-        return t0 + (threshold - y0) * (t1 - t0) / (y1 - y0)
-
-    start = when(rises[0])
-    stop = when(rises[2]) if len(rises) > 2 else time[-1]
-    if stop - start < 1.99 * (when(rises[1]) - start):
+    start = rises[0]
+    stop = rises[2] if len(rises) > 2 else time[-1]
+    if stop - start < 1.99 * (rises[1] - start):
         raise MeasureError(f"the window from {start:g} to {stop:g} holds less than two conversions")
     return start, stop
 
@@ -491,7 +485,7 @@ def judged_codes(columns, start, stop, threshold):
     codes = sample_codes(time, columns["valid"], [columns[name] for name in DATA_BITS], threshold)
     # valid rises on the edge that closes a conversion, as samp does, so each
     # rise is placed by the middle of the conversion that it closes
-    rises = time[1:][np.diff((columns["valid"] > threshold).astype(int)) > 0]
+    rises = crossings(time, columns["valid"], threshold, rising=True)
     half = (stop - start) / 4
     judged = [code for code, rise in zip(codes, rises) if start + half < rise < stop + half]
     if len(judged) != len(JUDGED_CODES) or any(
