@@ -276,7 +276,8 @@ plain ngspice were exploration decks outside the project.
    PMOS gate's pull-down, whose inner node floated to -0.27 V at the start
    of sampling and gave 2.07 V of |VDS| for more than 1 ns (exploration deck
    of the whole macro at ss_1v71_0c). The pull-down now discharges into the
-   enable node itself. A DC sweep of the input over 0.476 to 1.724 V, the
+   enable node itself. A DC sweep (exploration deck of the gain-unit path,
+   schematic) of the input over 0.476 to 1.724 V, the
    range and 4 % beyond it, forward-biases nothing at tt, ss and ff and at
    ff_1v89_70c with vdd at 1.71 V, where the worst case is the input itself
    0.014 V above the supply, and the gain-unit path draws 12.8 nA at
@@ -408,7 +409,8 @@ plain ngspice were exploration decks outside the project.
    12 fF, fully inverted while its node is high) on each StrongARM output
    and a PMOS of 2/0.5 um (about 8 fF, full while its node is low) on each
    output of the stage. The overshoot falls to 50 to 56 mV above vdd and
-   the kick to -57 mV at the three corners, every analog stress row is met,
+   the kick to -57 mV at the three corners (read from the stress bench's
+   saved waveforms at tt, ss and ff), every analog stress row is met,
    and the decision at ss takes 0.72 ns instead of 0.39 ns (cmp_speed at
    ss_1v71_0c, 100 ns allowed).
 
@@ -613,6 +615,14 @@ plain ngspice were exploration decks outside the project.
    of 0.3 and 0.1 V. A chain of inv_1 without a fanout load overshoots
    further (2.06 to 2.12 V at ff with 1.95 V, exploration deck), so the
    fanout-four chain is the stricter reference.
+
+5.10 A judged input on a code transition
+   The stress bench first failed unless its judged conversions read exactly
+   1023 and 0, and at ss_1v71_0c the +511 LSB conversion read 1022
+   (`signoff sim signoff/weilo.toml stress --corner ss_1v71_0c`). +511 LSB
+   is the transition from 1022 to 1023 itself, so either code is right. Fix:
+   the judged codes are held to the DC error limit of 2 LSB, and the CI run
+   reads 1023, 1022 and 1023 at tt, ss and ff, and 0 at every corner.
 
 6. Crossing runs
 ----------------
