@@ -520,8 +520,9 @@ The boosted T-switch fails its forward-bias rows at every corner, on the
 well device of its boost, and its peak rows at ff, on its phase logic. These
 rows stay open until the bootstrapped switch replaces it. The reference
 droops to 1.086, 1.107 and 1.063 V at the MSB trial through its 50 Ohm source (tt, ss and
-ff), and the DAC still settles to within 0.0017 LSB 50 ns after an 896 LSB
-step, so no decoupling capacitor is placed on vref.
+ff, stress bench in the check), and the DAC still settles to within
+0.0017 LSB 50 ns after an 896 LSB step (dac_gain in the check, worst
+corner), so no decoupling capacitor is placed on vref.
 
 5. Power
 --------
