@@ -139,38 +139,49 @@ foreach row [array names row_nets] {
 }
 
 # ------------------------------------------------------------------------------
-# Top plate: met4 straps over the active columns, joined above the array
+# Top plate: met4 straps over the active columns, joined over the dummy ring
 # ------------------------------------------------------------------------------
 # Each strap spans its column's active pieces alone and rises to met5 to cross
 # the dummies above them, because met4 over a dummy couples the top plate to vss.
-set active    [expr {$span - 1}]
-set bar_low   [expr {$span * $pitch + $plate_edge + 0.3}]
+# The bar runs along the middle of the ring's upper row, so that it couples to
+# the dummies on vss and not to the substrate. The straps under the gain units
+# go on across the ring to a met5 feed over the g plates' met3.
+set active     [expr {$span - 1}]
+set bar_low    [expr {$span * $pitch - 0.8}]
+set bar_high   [expr {$bar_low + 1.6}]
+set feed_low   [expr {$span * $pitch + $plate_edge + 0.3}]
+set feed_high  [expr {$feed_low + 1.6}]
+set g8_x       [expr {-$active * $pitch + 2.5}]
+set g7_x       [expr {$g8_x + $metal_width + $metal_gap}]
+set feed_left  [expr {$g8_x - 1.4}]
+set feed_right [expr {$g7_x + $metal_width + 1.4}]
 for {set column -$active} {$column <= $active} {incr column} {
     set x [expr {$column * $pitch}]
     set low  [expr {$lowest($column) * $pitch - $plate_edge}]
     set high [expr {$highest($column) * $pitch + $plate_edge}]
+    set strap_top $bar_high
+    if {$x + 1.1 >= $feed_left && $x + 2.7 <= $feed_right} { set strap_top $feed_high }
     rect m4 [expr {$x + $strap_left}] $low [expr {$x + $half}] $high
     rect m4 [expr {$x + 1.3}] [expr {$high - 1.2}] [expr {$x + $half}] $high
     rect via4 [expr {$x + 1.3}] [expr {$high - 1.2}] [expr {$x + $half}] $high
-    rect m5 [expr {$x + 1.1}] [expr {$high - 1.32}] [expr {$x + 2.7}] [expr {$bar_low + 1.6}]
+    rect m5 [expr {$x + 1.1}] [expr {$high - 1.32}] [expr {$x + 2.7}] $strap_top
 }
-rect m5 [expr {-$active * $pitch + 1.1}] $bar_low [expr {$active * $pitch + 2.7}] [expr {$bar_low + 1.6}]
+rect m5 [expr {-$active * $pitch + 1.1}] $bar_low [expr {$active * $pitch + 2.7}] $bar_high
+rect m5 $feed_left $feed_low $feed_right $feed_high
 
-# port pad on met4 under the middle of the bar
-rect m4 0.0 [expr {$bar_low + 0.1}] 1.4 [expr {$bar_low + 1.5}]
-rect via4 0.11 [expr {$bar_low + 0.21}] 1.29 [expr {$bar_low + 1.39}]
-box values [um 0.0] [um [expr {$bar_low + 0.1}]] [um 1.4] [um [expr {$bar_low + 1.5}]]
-label top c m4
+# port label on the bar, clear of the dummies' met4
+box values [um 0.0] [um [expr {$bar_low + 0.1}]] [um 1.4] [um [expr {$bar_high - 0.1}]]
+label top c m5
 port make 1
 
 # ------------------------------------------------------------------------------
-# Gain-unit metal plates above the bar
+# Gain-unit metal plates above the ring
 # ------------------------------------------------------------------------------
 # The met4 top plate lies between a met3 and a met5 plate on the g net, both
 # larger on every side, so that it sees only its gain unit. The plates sit
 # clear of every capm because their capacitance must not follow the MIM corner.
 set plate_base  [expr {$bus_high + 0.45}]
-set shield_low  [expr {$bar_low + 3.2}]
+set shield_low  [expr {$feed_low + 3.2}]
 set inner_low   [expr {$shield_low + $metal_rim}]
 set inner_high  [expr {$inner_low + $metal_height}]
 set island_low  [expr {$inner_high + 0.5}]
@@ -179,7 +190,7 @@ set plate_high  [expr {$island_high + 0.3}]
 
 proc metal_plate {x0} {
     global metal_width metal_rim plate_base shield_low inner_low inner_high
-    global island_low island_high plate_high bar_low
+    global island_low island_high plate_high feed_low
     set x1 [expr {$x0 + $metal_width}]
     set left [expr {$x0 + $metal_rim}]
     set right [expr {$x1 - $metal_rim}]
@@ -194,19 +205,17 @@ proc metal_plate {x0} {
     rect via4 [expr {$middle + 0.5}] [expr {$island_low + 0.11}] \
         [expr {$right - 0.3}] [expr {$island_high - 0.11}]
 
-    # top plate, fed from the bar
+    # top plate, joined to the feed
     rect m4 $left $inner_low $right $inner_high
     rect m4 [expr {$middle - 0.7}] $plate_base [expr {$middle + 0.7}] $inner_low
-    rect via4 [expr {$middle - 0.59}] [expr {$bar_low + 0.15}] \
-        [expr {$middle + 0.59}] [expr {$bar_low + 1.33}]
+    rect via4 [expr {$middle - 0.59}] [expr {$feed_low + 0.15}] \
+        [expr {$middle + 0.59}] [expr {$feed_low + 1.33}]
 }
 
-set g8_x [expr {-$active * $pitch + 2.5}]
-set g7_x [expr {$g8_x + $metal_width + $metal_gap}]
 metal_plate $g8_x
 metal_plate $g7_x
 
-# g8 leaves its bus along the bar and g7 above the g8 plate, so the routes never cross
+# g8 leaves its bus along the plates' base and g7 above the g8 plate, so the routes never cross
 rect m3 [expr {$bus_x(g8) - $bus_half}] $bus_high [expr {$bus_x(g8) + $bus_half}] \
     [expr {$plate_base + 0.6}]
 rect m3 [expr {$bus_x(g8) - $bus_half}] $plate_base $g8_x [expr {$plate_base + 0.6}]
