@@ -17,8 +17,9 @@
 * and LSB = (W8 + ... + W0 + Wt)/512, one side's 1 Cu. The step at the major
 * transition to code 2^k is Wk less the lower weights and the termination,
 *   DNL_k = (Wk - W(k-1) - ... - W0 - Wt)/LSB,  k = 0 to 8,
-* and dnl_lsb is the largest |DNL_k|. Trims 1 and 0 of both banks are off at
-* these codes and appear only as their own capacitances.
+* and dnl_lsb is the largest |DNL_k|, in LSB of one side, that is 1 Cu of
+* this side's array. Trims 1 and 0 of both banks are off at these codes and
+* appear only as their own capacitances.
 
 * ------------------------------------------------------------------------------
 * Array and bias

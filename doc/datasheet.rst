@@ -733,15 +733,40 @@ its extraction loads both sides of the converter. Its 518 active pieces sit on
 a 23 x 23 grid of 7.5 um pitch inside one ring of dummy units, whose plates
 are both on vss. The unit Cu is a 5 x 5 um cap_mim_m3_1. Every capacitor of
 4 Cu or more is placed in pairs that are point-symmetric about the centre,
-and the 256 Cu and 128 Cu capacitors are interleaved over the whole grid.
-The single pieces, the gain units and the two smallest binary capacitors sit
-around the centre. Bottom plates are met3 squares, each reached through a
-via2 from a met2 track of its own net that runs under the row. The top
+but for one odd unit each of the 256 Cu and 128 Cu capacitors, and these two
+capacitors are interleaved over the whole grid. The single pieces, the gain
+units and the 2 Cu and 4 Cu capacitors sit around the centre, with the 1 Cu
+unit in the centre slot. Bottom plates are met3 squares, each reached through
+a via2 from a met2 track of its own net that runs under the row. The top
 plate is reached by a 0.6 um met4 strap over every active column, and the
-straps meet in a met5 bar. Each gain unit adds a 16.4 um met4 plate on the top
-net between met3 and met5 plates of its own net, outside the MIM grid, so
-that part of it does not follow the MIM corner, as most of the fixed
-top-plate capacitance does not.
+straps meet in a met5 bar that runs along the middle of the dummy ring's
+upper row, so that grounded metal and not bare field lies under it. Each gain
+unit adds a 16.4 um met4 plate on the top net between met3 and met5 plates of
+its own net, outside the MIM grid, so that part of it does not follow the MIM
+corner, as most of the fixed top-plate capacitance does not.
+
+Eleven spare slots of the grid hold dummies. Eight end the two outer columns
+on each side, at the top and bottom rows of the grid. The other three lie two
+slots from the centre, and each faces a single unit across the centre, as
+listed below (column and row of the placement table, with the 1 Cu unit at
+0, 0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Dummy
+     - Faces across the centre
+   * - -2, 0
+     - the odd unit of the 256 Cu capacitor (b8) at 2, 0
+   * - 0, -2
+     - the odd unit of the 128 Cu capacitor (b7) at 0, 2
+   * - 2, -1
+     - the termination unit (bt) at -2, 1
+
+The cell's outline is a routing keep-out on every layer for the level above.
+The kit has no metal above met5, so nothing can shield the top plate from
+above, and a wire over the array would couple straight into it.
 
 .. image:: cdac_array.png
 
@@ -775,8 +800,9 @@ the kit model's area and perimeter terms.
      - 1 Cu
 
 The array's figures are given in the table below, from its flat extraction
-alone (``signoff run signoff/cdac_array.toml``, array bench). The mismatch row
-draws 30 fixed seeds at each corner.
+alone (``signoff run signoff/cdac_array.toml``, array bench). The DNL rows
+are in LSB of one side, that is 1 Cu of that side's array (the row "One Cu
+with its wiring"). The mismatch row draws 30 fixed seeds at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -786,37 +812,44 @@ draws 30 fixed seeds at each corner.
      - tt_1v80_27c
      - ss_1v71_0c
      - ff_1v89_70c
-   * - DNL of the binary weights, mid trim codes (at most 0.5 LSB, own row
-       0.2 LSB)
-     - 0.025
-     - 0.092
-     - 0.136
-   * - DNL with mismatch, mean + 3 sigma of 30 seeds (at most 0.5 LSB)
-     - 0.077
+   * - DNL of the binary weights, mid trim codes, LSB of one side (at most
+       0.5 LSB, own row 0.2 LSB)
+     - 0.023
+     - 0.091
+     - 0.137
+   * - DNL with mismatch, mean + 3 sigma of 30 seeds, LSB of one side (at
+       most 0.5 LSB)
+     - 0.075
      - 0.132
-     - 0.178
+     - 0.179
    * - One Cu with its wiring (fF)
-     - 54.34
+     - 54.35
      - 62.62
      - 46.81
    * - Gain unit with its metal plate (fF)
-     - 113.6
+     - 113.7
      - 123.9
      - 104.4
    * - Top plate to ground (fF)
-     - 79.6
-     - 79.6
-     - 79.6
+     - 90.4
+     - 90.4
+     - 90.4
    * - b8 over b0
-     - 253.62
      - 253.63
-     - 253.61
+     - 253.64
+     - 253.62
 
-The cell measures 211.5 x 211.2 um (44,658 um2). Its sign-off in the CI run of
-``make check`` ended in SIGNOFF PASS, with DRC clean in the kit's KLayout deck and in Magic's full rules, and LVS
-matched with 20 devices and 20 ports. The converter's benches load a reduced
-form of the extraction, with one instance for each capacitor group and all of
-Magic's coupling capacitors.
+Of the top plate's 90.4 fF to ground, the extraction puts 58.8 fF on vss and
+31.6 fF on the substrate. The cell measures 211.5 x 211.2 um (44,658 um2).
+Its sign-off (``signoff run signoff/cdac_array.toml``) ended in SIGNOFF PASS,
+with DRC clean in the kit's KLayout deck and in Magic's full rules, LVS
+matched with 20 devices and 20 ports, and the planted fault caught. The
+converter's benches load a reduced form of the extraction, with one instance
+for each capacitor group and all of Magic's coupling capacitors.
+``signoff run signoff/weilo.toml`` has not been run since the bar was moved
+over the ring, so the converter's figures in the other sections come from the
+earlier drawing, whose bar ran over bare field beyond the ring, with 79.6 fF
+from the top plate to ground.
 
 10. Open items
 --------------

@@ -128,23 +128,33 @@ The 518 active pieces sit on a 23 x 23 grid of 7.5 um pitch inside one ring of d
 | b6 to b0 | 64, 32, 16, 8, 4, 2 and 1 units | binary |
 | bt | one unit | 1 Cu |
 
-At trim code 100, b8, g8 and t8_2 add up to 256.000 Cu, and b7, g7 and t7_2 to 128.000 Cu. Every capacitor of 4 Cu or more is placed in pairs that are point-symmetric about the centre, and b8 and b7 are interleaved over the whole grid. The single pieces, the gain units, b1 and b2 sit around the centre. Eleven spare slots hold dummies, one facing bt across the centre and the others at the ends of outer columns.
+At trim code 100, b8, g8 and t8_2 add up to 256.000 Cu, and b7, g7 and t7_2 to 128.000 Cu. Every capacitor of 4 Cu or more is placed in pairs that are point-symmetric about the centre, but for one odd unit each of b8 and b7, and b8 and b7 are interleaved over the whole grid. The single pieces, the gain units, b1 and b2 sit around the centre, with b0 in the centre slot. Eleven spare slots hold dummies. Eight of them end the outer columns, at rows 11 and -11 of columns -11, -10, 10 and 11, where no strap runs. The other three lie two slots from the centre, and each faces a single unit across it, as listed below (column and row of the placement table, b0 at 0, 0).
 
-Each bottom plate is a met3 square that fills its slot but for a 0.4 um slit, with the capm in its right part. A via2 to the left of the capm lands on the met2 track of the plate's net, which runs under the row to a met3 bus at the left edge. Each bus carries its port's label. The plates shield the tracks from the top plate. The top plate is reached by a 0.6 um met4 strap over the right edge of every active column, which spans that column's active pieces alone. The straps rise to met5 at their upper ends, cross the dummies on met5 and meet in a met5 bar, and `top` is labelled on a met4 pad under that bar.
+| dummy | faces across the centre |
+|---|---|
+| -2, 0 | the odd unit of b8 at 2, 0 |
+| 0, -2 | the odd unit of b7 at 0, 2 |
+| 2, -1 | bt at -2, 1 |
 
-Each gain unit also has a plate of metal above the bar, outside the MIM grid: a 16.4 um met4 square on the top net between met3 and met5 squares of 18.4 um on the gain unit's own net. Its capacitance does not follow the MIM corner, as most of the fixed top-plate capacitance does not, so the residual gain error spreads by 0.15 % between ss and ff instead of 0.29 % (design note 2.7).
+Each bottom plate is a met3 square that fills its slot but for a 0.4 um slit, with the capm in its right part. A via2 to the left of the capm lands on the met2 track of the plate's net, which runs under the row to a met3 bus at the left edge. Each bus carries its port's label. The plates shield the tracks from the top plate. The top plate is reached by a 0.6 um met4 strap over the right edge of every active column, which spans that column's active pieces alone. The straps rise to met5 at their upper ends and meet in a met5 bar that runs along the middle of the ring's upper row, over the dummies, so that the bar has grounded metal under it and not bare field. `top` is labelled on the bar. Under the gain units the straps go on across the ring to a met5 feed over the gain units' plates.
 
-The array's sign-off (`signoff run signoff/cdac_array.toml`) ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched with 20 devices and 20 ports, and the planted fault (one unit of the 128 Cu capacitor on the 64 Cu net) caught by array_dnl. Its figures are given below, all from the flat extraction. The mismatch row draws 30 fixed-seed samples at each corner.
+The cell's outline is a routing keep-out on every layer for the level above. The kit has no metal above met5, so nothing can shield the top plate from above, and a wire over the array would couple straight into it.
+
+Each gain unit also has a plate of metal above the dummy ring, outside the MIM grid: a 16.4 um met4 square on the top net between met3 and met5 squares of 18.4 um on the gain unit's own net. Its capacitance does not follow the MIM corner, as most of the fixed top-plate capacitance does not, so the residual gain error spreads by 0.15 % between ss and ff instead of 0.29 % (design note 2.7).
+
+The array's sign-off (`signoff run signoff/cdac_array.toml`) ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched with 20 devices and 20 ports, and the planted fault (one unit of the 128 Cu capacitor on the 64 Cu net) caught by array_dnl. Its figures are given below, all from the flat extraction in that run. array.dnl_lsb is the largest step error at the major transitions of the binary weights at the mid trim codes, in LSB of one side, that is 1 Cu of that side's array (array.lsb_ff). The mismatch row draws 30 fixed-seed samples at each corner.
 
 | figure | limit | tt_1v80_27c | ss_1v71_0c | ff_1v89_70c |
 |---|---|---|---|---|
-| array.dnl_lsb, rows array_dnl and array_dnl_margin | at most 0.5 LSB, own row 0.2 LSB | 0.025 | 0.092 | 0.136 |
-| array.dnl_lsb with mismatch, own row array_dnl_mismatch (mean + 3 sigma, 30 seeds) | at most 0.5 LSB | 0.077 | 0.132 | 0.178 |
-| array.lsb_ff, one Cu with its wiring | none | 54.34 | 62.62 | 46.81 |
-| array.c_g8_ff, gain unit with its metal plate | none | 113.6 | 123.9 | 104.4 |
-| array.top_ground_ff, top plate to ground | none | 79.6 | 79.6 | 79.6 |
-| array.b8_over_b0 | none (253.66 from the sizes) | 253.62 | 253.63 | 253.61 |
+| array.dnl_lsb (LSB of one side, 1 Cu), rows array_dnl and array_dnl_margin | at most 0.5 LSB, own row 0.2 LSB | 0.023 | 0.091 | 0.137 |
+| array.dnl_lsb with mismatch (LSB of one side, 1 Cu), own row array_dnl_mismatch (mean + 3 sigma, 30 seeds) | at most 0.5 LSB | 0.075 | 0.132 | 0.179 |
+| array.lsb_ff, one Cu with its wiring | none | 54.35 | 62.62 | 46.81 |
+| array.c_g8_ff, gain unit with its metal plate | none | 113.7 | 123.9 | 104.4 |
+| array.top_ground_ff, top plate to ground | none | 90.4 | 90.4 | 90.4 |
+| array.b8_over_b0 | none (253.66 from the sizes) | 253.63 | 253.64 | 253.62 |
 | cdac_array.area_um2 | none | 44,658 (211.5 x 211.2 um) | | |
+
+Of the top plate's 90.4 fF to ground, the extraction puts 58.8 fF on vss and 31.6 fF on the substrate, and 18.8 fF of the substrate part comes from the met4 straps over the array (design note 2.16). The converter's sign-off (`signoff run signoff/weilo.toml`) has not been run since the bar was moved over the ring, so the converter's figures elsewhere in this README come from the earlier drawing, with 79.6 fF from the top plate to ground.
 
 The flat extraction holds 625 kit MIM instances (107 of them dummies shorted to vss) and 210 coupling capacitors, and has no inner node. The converter's benches load a reduced form of it, built by `layout/reduce_extraction.py`, with one instance for each capacitor group and all of Magic's coupling capacitors. The script checks every net pair's area and perimeter against Magic's.
 
