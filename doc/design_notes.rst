@@ -299,6 +299,33 @@ plain ngspice were exploration decks outside the project.
    array of the next release, and the crossing is listed in
    signoff/pending.
 
+2.16 The top plate's capacitance to the substrate
+   The met5 bar that joins the straps ran 0.3 um beyond the dummy ring, over
+   bare field, and the extraction put 34.3 fF from the top plate on the
+   substrate and 45.3 fF on vss. With the bar moved onto the middle of the
+   ring's upper row it puts 31.6 fF on the substrate and 58.8 fF on vss, and
+   the array bench's top_ground_ff rises from 79.6 to 90.4 fF (`signoff run
+   signoff/cdac_array.toml` before and after). Plain Magic extractions of the
+   layout without its long met4 straps show that the straps hold 18.8 fF of
+   the substrate part in both drawings, the bar about 12 fF over bare field
+   and 9.2 fF over the ring, and the met5 risers and feed the rest. The bar
+   keeps so much over the ring because the extraction moves onto a shield
+   only the part of a wire's fringe that its model puts inside the 8 um side
+   halo: a 100 um met5 line of 1.6 um width keeps 3.9 fF to the substrate
+   over a met3 plate 8 um or 20 um wider on each side, against 8.9 fF over
+   bare field (plain Magic).
+   Fix: none beyond the bar over the ring. A met3 band on vss above the ring
+   would take only another 1.5 fF off the extracted figure.
+
+2.17 Script and test stops while the bar was redrawn
+   `make layout` wrote no GDS, and build/layout/magic.log read "can't set
+   reach: variable is array", because layout/cdac_array.tcl already keeps
+   each row's track ends in the array reach. Fix: the upper end of each
+   strap is held in strap_top. After `make layout extraction` alone,
+   `python3 -m pytest -q tests` failed in tests/test_acm_gain.py, which
+   reads build/netlist/preamp.spice. Fix: `make netlists` first, as
+   `make test` does through `make all`, and then all 279 tests pass.
+
 3. Comparator and bias
 ----------------------
 
