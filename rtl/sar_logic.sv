@@ -26,6 +26,7 @@ module sar_logic (
 
     logic [3:0] cycle;
     logic       last;
+    logic       latch_held;
 
     assign last = (cycle == LAST_CYCLE);
 
@@ -33,26 +34,39 @@ module sar_logic (
     // Sequencer
     // ---------------------------------------------------------------------------
 
-    // cycle counter, 0 to 11
+    // Cycle counter, 0 to 11. It rests in cycle 11 during reset, so the first
+    // rising edge after release starts a whole conversion.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
-            cycle <= '0;
+            cycle <= LAST_CYCLE;
         else if (last)
             cycle <= '0;
         else
             cycle <= cycle + 4'd1;
 
-    // samp has its own flop so that the sample switches never see a decode glitch
+    // samp has its own flop so that the sample switches never see a decode
+    // glitch. It is low in reset, because the bootstrapped switch charges its
+    // capacitor only in hold.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
-            samp <= 1'b1;
+            samp <= 1'b0;
         else
             samp <= last || cycle == 4'd0;
 
-    // samp only moves just after a rising edge, while clk holds the NOR low, so
-    // the latch clock cannot glitch. dec cannot race the registering edge,
-    // because the set-reset latch holds it until cmp_clk rises again.
-    assign cmp_clk = ~(clk | samp);
+    // Copy of samp that is set in reset. It holds the latch in its reset phase
+    // from reset until samp falls after the first sampling, and matches samp
+    // from the first rising edge after release on.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            latch_held <= 1'b1;
+        else
+            latch_held <= last || cycle == 4'd0;
+
+    // latch_held only falls just after a rising edge, while clk holds the NOR
+    // low, and rises at once in reset, so the latch clock cannot glitch. dec
+    // cannot race the registering edge, because the set-reset latch holds it
+    // until cmp_clk rises again.
+    assign cmp_clk = ~(clk | latch_held);
 
     // ---------------------------------------------------------------------------
     // Successive-approximation register
@@ -93,14 +107,16 @@ module sar_logic (
     // Output register
     // ---------------------------------------------------------------------------
 
-    // dn holds the first nine decisions, MSB first
+    // The first rising edge after release ends the idle cycle 11 of reset,
+    // the only last cycle with latch_held high, and loads nothing. dn holds
+    // the first nine decisions, MSB first.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             data  <= '0;
             valid <= 1'b0;
         end else begin
-            valid <= last;
-            if (last)
+            valid <= last && !latch_held;
+            if (last && !latch_held)
                 data <= {dn, dec};
         end
 

@@ -197,6 +197,8 @@ module tb_sar_logic;
     int skipped = 0;
     int strobes = 0;
     int samp_cycles = 0;
+    bit sampled = 1'b0;
+    int first_conversions = 0;
 
     real pending_vd [$];
     int  pending_trim8 [$];
@@ -219,6 +221,7 @@ module tb_sar_logic;
         pending_sweep = {};
         samp_cycles   = 0;
         strobes       = 0;
+        sampled       = 1'b0;
     end
 
     // codes of the ramp, DR1
@@ -243,6 +246,8 @@ module tb_sar_logic;
                 fail("valid high for more than one cycle");
             else if (cycles_since_valid > 0 && cycles_since_valid != 11)
                 fail($sformatf("valid %0d cycles after the last", cycles_since_valid + 1));
+            if (cycles_since_valid < 0)
+                first_conversions++;
             cycles_since_valid = 0;
             check_data();
         end else if (valid !== 1'b0) begin
@@ -292,6 +297,10 @@ module tb_sar_logic;
         strobes++;
         if (samp !== 1'b0 || clk !== 1'b0)
             fail("cmp_clk rose while samp or clk was high");
+        if (rst_n !== 1'b1)
+            fail("cmp_clk rose in reset");
+        else if (!sampled)
+            fail("cmp_clk rose before the first sampling instant after reset");
     end
 
     always @(posedge clk)
@@ -304,7 +313,7 @@ module tb_sar_logic;
 
     always @(posedge samp)
         if (rst_n === 1'b1) begin
-            if (strobes != 10)
+            if (sampled && strobes != 10)
                 fail($sformatf("%0d latch strobes in a conversion", strobes));
             strobes = 0;
         end
@@ -315,17 +324,71 @@ module tb_sar_logic;
                 fail($sformatf("samp high for %0d cycles", samp_cycles));
             samp_cycles = 0;
             strobes = 0;
+            sampled = 1'b1;
         end
 
     // ---------------------------------------------------------------------------
     // Reset
     // ---------------------------------------------------------------------------
     task automatic check_reset_state(input string when);
-        if (samp !== 1'b1 || cmp_clk !== 1'b0 || dp !== 9'b1_0000_0000 || dn !== 9'b0_1111_1111
+        if (samp !== 1'b0 || cmp_clk !== 1'b0 || dp !== 9'b1_0000_0000 || dn !== 9'b0_1111_1111
             || dpt !== 1'b0 || dnt !== 1'b0 || valid !== 1'b0 || data !== 10'd0)
             fail($sformatf("%s: samp %b cmp_clk %b dp %b dn %b dpt %b dnt %b valid %b data %0d",
                            when, samp, cmp_clk, dp, dn, dpt, dnt, valid, data));
     endtask
+
+    // samp and cmp_clk low at every clock edge in reset
+    int reset_edges = 0;
+
+    always @(clk)
+        if (rst_n === 1'b0) begin
+            #1;
+            if (rst_n === 1'b0) begin
+                reset_edges++;
+                if (samp !== 1'b0 || cmp_clk !== 1'b0)
+                    fail($sformatf("in reset: samp %b cmp_clk %b", samp, cmp_clk));
+            end
+        end
+
+    always @(posedge samp)
+        if (rst_n !== 1'b1)
+            fail("samp rose in reset");
+
+    task automatic check_held_reset(input int least);
+        if (reset_edges < least)
+            fail($sformatf("reset held over %0d clock edges, not %0d", reset_edges, least));
+        reset_edges = 0;
+    endtask
+
+    // The first rising edge after release (edge 0) starts cycle 0 and samp
+    // stays high for two cycles. Edge 12 ends a whole first conversion, and no
+    // valid or data load may come before it.
+    localparam int FIRST_VALID_EDGE = 12;
+
+    int release_edge = -1;
+
+    always @(posedge rst_n) begin
+        release_edge = -1;
+        #1;
+        if (samp !== 1'b0 || cmp_clk !== 1'b0 || valid !== 1'b0)
+            fail($sformatf("just after release: samp %b cmp_clk %b valid %b",
+                           samp, cmp_clk, valid));
+    end
+
+    always @(posedge clk)
+        if (rst_n === 1'b1 && release_edge < FIRST_VALID_EDGE) begin
+            release_edge++;
+            #1;
+            if (release_edge <= 1 && samp !== 1'b1)
+                fail($sformatf("samp %b after edge %0d from release", samp, release_edge));
+            if (release_edge == 2 && samp !== 1'b0)
+                fail($sformatf("samp %b after edge 2 from release", samp));
+            if (release_edge < FIRST_VALID_EDGE && (valid !== 1'b0 || data !== 10'd0))
+                fail($sformatf("valid %b data %0d after edge %0d from release",
+                               valid, data, release_edge));
+            if (release_edge == FIRST_VALID_EDGE && valid !== 1'b1)
+                fail($sformatf("no valid at edge %0d from release", FIRST_VALID_EDGE));
+        end
 
     // Trim gating, D3. Each trim output must be its own pin gated by its own
     // side's bit at every trial. Reversed or crossed trim bits move codes by
@@ -344,7 +407,7 @@ module tb_sar_logic;
         check_trim_output("tp7", tp7, dp[7], trim_msb1);
         check_trim_output("tn8", tn8, dn[8], trim_msb);
         check_trim_output("tn7", tn7, dn[7], trim_msb1);
-        if (samp === 1'b0 && ^{dp[8:7], trim_msb, trim_msb1} !== 1'bx)
+        if (sampled && samp === 1'b0 && ^{dp[8:7], trim_msb, trim_msb1} !== 1'bx)
             gated_pairs[{trim_msb, trim_msb1}][{dp[8], dp[7]}] = 1'b1;
     endtask
 
@@ -355,28 +418,34 @@ module tb_sar_logic;
     // ---------------------------------------------------------------------------
     // Run
     // ---------------------------------------------------------------------------
+    // the conversion after the second reset holds code 682 (10 1010 1010)
+    localparam int RESTART_POINT = 2761;
+    localparam int RESET_EDGES   = 6;
+
     int total;
 
     initial begin
         build_points();
         total = point_vd.size();
-        apply_next();
 
-        // release reset away from any clock edge
-        #(5 * HALF_CLK + 37.3);
+        // Release reset while clk is low, away from any clock edge. The first
+        // input is applied when samp first rises.
+        #(16 * HALF_CLK + 37.3);
         check_reset_state("reset state before release");
+        check_held_reset(RESET_EDGES);
         rst_n = 1'b1;
 
-        // a second reset, asserted in the middle of a conversion
-        wait (checked == 3);
+        // a second reset, asserted in the middle of a conversion and released
+        // while clk is high
+        wait (checked == RESTART_POINT);
         repeat (5) @(negedge clk);
         #13.1;
         rst_n = 1'b0;
         #2;
         check_reset_state("reset state after an asynchronous reset");
         next_point = checked;
-        apply_next();
-        #(3 * HALF_CLK + 11.9);
+        #(7 * HALF_CLK + 11.9);
+        check_held_reset(RESET_EDGES);
         rst_n = 1'b1;
 
         fork
@@ -412,6 +481,11 @@ module tb_sar_logic;
                                    key / 8, key % 8));
             $display("trim gating: %0d of 64 trim codes exercised", exercised);
         end
+
+        // the first conversion after each of the two releases
+        if (first_conversions != 2)
+            fail($sformatf("%0d first conversions after reset checked, not 2", first_conversions));
+        $display("first conversions after reset: %0d checked", first_conversions);
 
         $display("conversions checked: %0d, on a threshold and not compared: %0d",
                  checked, skipped);

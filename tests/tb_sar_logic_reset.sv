@@ -64,6 +64,42 @@ module tb_sar_logic_reset;
     endtask
 
     // ---------------------------------------------------------------------------
+    // Reset sequence
+    // ---------------------------------------------------------------------------
+    // samp and cmp_clk stay low in reset. The first rising edge after release
+    // (edge 0) starts cycle 0 of a whole conversion, and edge 12 loads the ten
+    // decisions registered at edges 3 to 12.
+    localparam int CYCLES = 12;
+
+    int       sequence_failures = 0;
+    int       sequence_checks   = 0;
+    bit [9:0] decisions         = '0;
+
+    task automatic expect_level(input string name, input logic actual, input bit wanted,
+                                input string when);
+        sequence_checks++;
+        if (actual !== wanted) begin
+            sequence_failures++;
+            $display("%s %b, expected %b, %s at %.3f us", name, actual, wanted, when,
+                     $realtime / 1.0e3);
+        end
+    endtask
+
+    task automatic check_after_rising(input int rising);
+        string when;
+        bit    loaded;
+        when   = $sformatf("after rising edge %0d from release", rising);
+        loaded = rising >= CYCLES && rising % CYCLES == 0;
+        expect_level("samp", samp, rising % CYCLES <= 1, when);
+        expect_level("valid", valid, loaded, when);
+        if ((loaded && data !== decisions) || (rising < CYCLES && data !== 10'd0)) begin
+            sequence_failures++;
+            $display("data %b, decisions %b, %s at %.3f us", data, decisions, when,
+                     $realtime / 1.0e3);
+        end
+    endtask
+
+    // ---------------------------------------------------------------------------
     // Random inputs, fixed seed
     // ---------------------------------------------------------------------------
     int seed = 20261225;
@@ -91,29 +127,42 @@ module tb_sar_logic_reset;
         dec = $random(seed);
         randomise_trims();
         #1 record("in reset, inputs known, no clock edge yet");
+        expect_level("samp", samp, 1'b0, "in reset");
+        expect_level("cmp_clk", cmp_clk, 1'b0, "in reset");
 
         // reset held with a running clock and random inputs
         repeat (RESET_CYCLES) begin
             #(HALF_CLK - 2) clk = 1'b1;
             #1 record("in reset, after a rising edge");
+            expect_level("samp", samp, 1'b0, "in reset, after a rising edge");
+            expect_level("cmp_clk", cmp_clk, 1'b0, "in reset, after a rising edge");
             #(HALF_CLK - 1) clk = 1'b0;
             dec = $random(seed);
             randomise_trims();
             #2;
+            expect_level("samp", samp, 1'b0, "in reset, after a falling edge");
+            expect_level("cmp_clk", cmp_clk, 1'b0, "in reset, after a falling edge");
         end
 
-        // release away from a clock edge, then convert with random decisions
+        // Release while clk is low, away from a clock edge, then convert with
+        // random decisions. dec only moves after a falling edge.
         #(HALF_CLK / 2) rst_n = 1'b1;
         #1 record("just after release");
+        expect_level("samp", samp, 1'b0, "just after release");
+        expect_level("cmp_clk", cmp_clk, 1'b0, "just after release");
+        expect_level("valid", valid, 1'b0, "just after release");
         #(HALF_CLK / 2 - 3);
-        repeat (RUN_CYCLES) begin
+        for (int rising = 0; rising < RUN_CYCLES; rising++) begin
             #(HALF_CLK - 2) clk = 1'b1;
+            decisions = {decisions[8:0], dec};
             #1 record("after release, after a rising edge");
+            check_after_rising(rising);
             #(HALF_CLK - 1) clk = 1'b0;
             dec = $random(seed);
             if ($random(seed) % 4 == 0)
                 randomise_trims();
             #1 record("after release, after a falling edge");
+            expect_level("cmp_clk", cmp_clk, rising % CYCLES >= 2, "after a falling edge");
             #1;
         end
 
@@ -122,6 +171,9 @@ module tb_sar_logic_reset;
                    2 + RESET_CYCLES + 2 * RUN_CYCLES);
         $display("checks: %0d over %0d output bits", checks, WIDTH);
         $display("unknown_outputs = %0d", $countones(unknown));
+        $display("reset sequence: %0d checks, %0d failures", sequence_checks, sequence_failures);
+        if (sequence_failures != 0)
+            $fatal(1, "reset sequence failed");
         $finish(0);
     end
 
