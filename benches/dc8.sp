@@ -10,7 +10,9 @@
 * Timing and inputs
 * ------------------------------------------------------------------------------
 .param tclk  = {1/2.4e6}
-.param e0    = {2.5*tclk}
+* e0 is the rising edge that ends cycle 0 of the first conversion after
+* reset, the second edge after rst_n is released
+.param e0    = {3.5*tclk}
 .param tedge = 5n
 .param lsb   = {2*vref/1024}
 .param vcm   = 1.10

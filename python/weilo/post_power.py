@@ -9,8 +9,8 @@ from weilo.measure import mean_power, read_wrdata
 
 TCLK = 1 / 2.4e6
 # three whole conversions after the first, as the deck runs them
-START = 2.5 * TCLK + 11 * TCLK
-STOP = 2.5 * TCLK + 47 * TCLK
+START = 3.5 * TCLK + 11 * TCLK
+STOP = 3.5 * TCLK + 47 * TCLK
 
 # source name, its voltage, its current (ngspice: positive into the source)
 SOURCES = [("supply", "v(vdd)", "i(vdd)"),
