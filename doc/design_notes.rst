@@ -473,6 +473,14 @@ plain ngspice were exploration decks outside the project.
    race in the logic or in how it is driven, so the RTL is unchanged and
    reltol stays at 1e-4.
 
+4.8 Reset sequence counted from the wrong edge
+   The first check of the reset sequence in the logic bench gave 2 failures
+   in make logic-sim on the new RTL ("no valid at edge 12 from release",
+   once after each release), because it numbered the first rising edge after
+   release as edge 1 and so looked for valid one clock early. Fix: that edge
+   is edge 0, which starts cycle 0, so edge 12 ends cycle 11 and carries the
+   first valid.
+
 5. Benches
 ----------
 
