@@ -13,8 +13,8 @@ RON_RANGE = (0.5, 1.7)
 HOLD_DELAY = 250e-9
 HOLD_TIME = 4e-6
 
-# The high plate is judged over a whole conversion, from just after the boost
-# of the switch's gate has settled.
+# The high plate is judged over a whole conversion, from just after the
+# switch's gate has fallen.
 HIGH_DELAY = 50e-9
 HIGH_TIME = 4.2e-6
 
