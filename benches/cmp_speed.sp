@@ -33,7 +33,9 @@ rsn    sgn  vinn 1k
 * ------------------------------------------------------------------------------
 * Sampling phase and latch clock from standard cells, 1 ns edges
 * ------------------------------------------------------------------------------
-vsamp  ssamp 0  pwl(0 {vdd} {ts1} {vdd} {ts1+1n} 0 {tr2} 0 {tr2+1n} {vdd}
+* The switches hold for the first 100 ns, so that their boot capacitors are
+* charged before the first sample, as after a reset.
+vsamp  ssamp 0  pwl(0 0 100n 0 101n {vdd} {ts1} {vdd} {ts1+1n} 0 {tr2} 0 {tr2+1n} {vdd}
 +                   {ts2} {vdd} {ts2+1n} 0)
 rsamp  ssamp sampa 50
 xsbuf  sampa 0 0 vdd vdd samp  sky130_fd_sc_hd__buf_2

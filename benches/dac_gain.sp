@@ -45,7 +45,9 @@ rsn    sgn  vinn 1k
 * ------------------------------------------------------------------------------
 * Logic inputs, 1 ns edges through 500 Ohm
 * ------------------------------------------------------------------------------
-vsamp  ssamp 0 pwl(0 {vdd} 833n {vdd} 834n 0 1283n 0 1284n {vdd} 2116n {vdd} 2117n 0
+* The switches hold for the first 100 ns, so that their boot capacitors are
+* charged before the first sample, as after a reset.
+vsamp  ssamp 0 pwl(0 0 100n 0 101n {vdd} 833n {vdd} 834n 0 1283n 0 1284n {vdd} 2116n {vdd} 2117n 0
 + 2566n 0 2567n {vdd} 3399n {vdd} 3400n 0 4249n 0 4250n {vdd} 5082n {vdd} 5083n 0
 + 5532n 0 5533n {vdd} 6365n {vdd} 6366n 0 6815n 0 6816n {vdd} 7648n {vdd} 7649n 0
 + 8498n 0 8499n {vdd} 9331n {vdd} 9332n 0 9781n 0 9782n {vdd} 10614n {vdd} 10615n 0

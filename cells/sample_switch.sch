@@ -336,20 +336,21 @@ C {lab_pin.sym} 1220 730 2 0 {name=l100 sig_type=std_logic lab=base}
 C {lab_pin.sym} 1180 700 0 0 {name=l101 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1220 700 2 0 {name=l102 sig_type=std_logic lab=vss}
 T {puts the capacitor on the input while on} 1270 680 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MCG
-L=0.15
-W=0.5
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 800 0 0 {name=MCG
+L=0.5
+W=1
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 770 2 0 {name=l103 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1220 830 2 0 {name=l104 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 1180 800 0 0 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 800 2 0 {name=l106 sig_type=std_logic lab=vss}
-T {Cascode of the pull-down. Narrow, so gate falls in about 0.5 ns and MPX has time} 1270 780 0 0 0.25 0.25 {}
-T {to turn MPT off before boost is dragged down.} 1270 805 0 0 0.25 0.25 {}
+T {Thick-oxide cascode of the pull-down. When cascode is pulled down it falls to vdd less a threshold at once,} 1270 780 0 0 0.25 0.25 {}
+T {while gate still sits a boost above the input, so this device takes up to about 3 V across it for a fraction} 1270 805 0 0 0.25 0.25 {}
+T {of a nanosecond. A 1.8 V cascode held 2.8 V there. Narrow, so gate falls in about 0.5 ns and MPX turns MPT off first.} 1270 830 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MPD
 L=0.15
 W=0.5
@@ -360,8 +361,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1220 870 2 0 {name=l107 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 1220 930 2 0 {name=l108 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 900 0 0 {name=l109 sig_type=std_logic lab=sampb}
+C {lab_pin.sym} 1180 900 0 0 {name=l109 sig_type=std_logic lab=sampdb}
 C {lab_pin.sym} 1220 900 2 0 {name=l110 sig_type=std_logic lab=vss}
+T {Lets go half a nanosecond after MPH takes hold, so its falling gate cannot kick cascode below vss} 1270 880 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MPH
 L=0.15
 W=0.42

@@ -22,7 +22,7 @@ CAPM_MIN_UM  = 1.0
 # Worth of each gain unit in Cu at tt, MIM pieces and metal plate together. It
 # is set from dac_gain and is the only number to change when the gain units are
 # sized again.
-GAIN_UNIT_CU = 2.092
+GAIN_UNIT_CU = 1.291
 
 # Capacitance of each metal plate from top to its g net in Magic's extraction.
 # The plate does not follow the MIM corner, so it is drawn outside the grid and

@@ -17,8 +17,12 @@ XMP y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad='int((nf+1)/2) * W/nf * 0.
 XMN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 + nf=1
 .ends
+.subckt thick_inv a y vdd vss
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
+XMN y a vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
+.ends
 .subckt buf a y vdd vss
-x1 a m vdd vss inv
+x1 a m vdd vss thick_inv
 x2 m y vdd vss inv
 XC1 m vss sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1 m=1
 cw m vss 1f
@@ -124,11 +128,28 @@ def test_body_signs():
     assert judge([pmos], columns, 0, t[-1])[("vbs", "peak")].value == pytest.approx(-0.9)
 
 
+def test_thick_oxide_limits():
+    # 3 V across a thick-oxide cascode is inside its range and far over a 1.8 V one
+    t = grid()
+    columns = {"time": t, "d": pulse(t, 0.0, 3.0, 4 * NS, 3 * NS), "g": np.full_like(t, 1.8),
+               "s": np.zeros_like(t), "b": np.zeros_like(t) + 0.01 * (t > 10 * NS)}
+    thick = judge([device("xt", "n5")], columns, 0, t[-1])
+    thin = judge([device("xn", "n")], columns, 0, t[-1])
+    assert thick[("vds", "peak")].margin_mv == pytest.approx(8000, abs=1e-3)
+    assert thin[("vds", "peak")].margin_mv == pytest.approx(1e3 * (peak_limit("vds", "n") - 3.0), abs=1e-3)
+    assert thin[("vds", "held")].over == {"xn"} and not thick[("vds", "held")].over
+
+    # any forward bias is outside the thick device's range, 0.3 V inside the thin one's
+    assert thick[("vbs", "held")].margin_mv == pytest.approx(-10, abs=1e-3)
+    assert thin[("vbs", "held")].margin_mv == pytest.approx(290, abs=1e-3)
+
+
 def test_peak_limits_not_below_held():
     for key, held in HELD_LIMIT.items():
         quantity, _, kind = key.partition("_")
         assert peak_limit(quantity, kind or "n") >= held
-        assert peak_limit(quantity, kind or "n") >= CHAIN_PEAK[key]
+        if key in CHAIN_PEAK:
+            assert peak_limit(quantity, kind or "n") >= CHAIN_PEAK[key]
 
 
 def test_chain_peaks():
@@ -222,11 +243,12 @@ def test_flattened_nets(tmp_path):
     assert (found["xb.x1.xmp"].drain, found["xb.x1.xmp"].gate) == ("xb.m", "in")
     assert (found["xb.x2.xmn"].drain, found["xb.x2.xmn"].source) == ("out", "0")
     assert found["xb.x2.xmn"].kind == "n" and found["xb.x2.xmp"].kind == "p"
+    assert found["xb.x1.xmn"].kind == "n5"
     assert found["xb.x2.xmn"].cells == ("buf", "inv")
     assert skipped == []
 
 
-@pytest.mark.parametrize("line", ["q1 a b c npn", "x3 a b vdd vss sky130_fd_pr__nfet_g5v0d10v5"])
+@pytest.mark.parametrize("line", ["q1 a b c npn", "x3 a b vdd vss sky130_fd_pr__nfet_20v0"])
 def test_unknown_device_fails(tmp_path, line):
     write_run(tmp_path, cells=CELLS.replace("cw m vss 1f", line))
     with pytest.raises(MeasureError, match="unknown device line"):

@@ -165,8 +165,8 @@ def array_capacitances(run):
 # ------------------------------------------------------------------------------
 # Sample switch and comparator input on the top plates
 # ------------------------------------------------------------------------------
-# The switches sample once, so that their hold boost is charged, and are then
-# held open with the latch in reset. Both top plates are ramped slowly
+# The switches are held open, their boot capacitors charged, with the latch in
+# reset. Both top plates are ramped slowly
 # in antiphase about the common mode, as the search moves them, and the charge
 # that each source delivers is integrated. The preamplifier's Miller charge is
 # then taken at its large-signal value, which saturates well inside the input
@@ -179,7 +179,7 @@ FRONT_DECK = """
 vdd    vdd    0  {vdd}
 vinp   vinp   0  {vcm}
 vinn   vinn   0  {vcm}
-vsamp  ssamp  0  pwl(0 {vdd} 100n {vdd} 101n 0)
+vsamp  ssamp  0  0
 rsamp  ssamp  samp  500
 vclk   clk    0  0
 xswp   vinp   topp  samp vdd 0  sample_switch
@@ -254,6 +254,8 @@ def comparator_noise(run):
 # ------------------------------------------------------------------------------
 # Each period samples one differential input onto each side's whole array
 # capacitance, opens the switches, and reads how far the held top plate moved.
+# The switches hold for the first 100 ns, so that their boot capacitors are
+# charged before the first sample.
 # That step times the node's capacitance is the charge that the opening switch
 # and the comparator input left behind, a function of the sampled input.
 INJECTION_INPUTS = (-1.2, -0.8, -0.4, 0.0, 0.4, 0.8, 1.2)
@@ -266,7 +268,7 @@ def injection_deck(run, load):
     def ns(seconds):
         return f"{seconds * 1e9:.1f}n"
 
-    samp = ["0 {vdd}"]
+    samp = ["0 0", "100n 0", "101n {vdd}"]
     inputs = {"p": [], "n": []}
     previous = {}
     for index, vd in enumerate(INJECTION_INPUTS):

@@ -17,6 +17,12 @@ from weilo.measure import MeasureError, crossings, sample_codes
 HOLD_TIME = 1e-9
 HELD_LIMIT = {"vgs": 1.95, "vgd": 1.95, "vds": 1.95, "vbs_n": 0.3, "vbs_p": 0.1}
 
+# The thick-oxide NMOS (nfet_g5v0d10v5, kind n5) is held to its own operating
+# range in the same document: |VGS| 5.5 V, VDS 11 V and no forward body bias.
+# The kit's inverters say nothing of its edges, so its peaks keep these too.
+THICK_LIMIT = {"vgs_n5": 5.5, "vgd_n5": 5.5, "vds_n5": 11.0, "vbs_n5": 0.0}
+HELD_LIMIT.update(THICK_LIMIT)
+
 # Peaks of five sky130_fd_sc_hd__inv_2 at fanout four on their own edges at ff
 # and 1.95 V, rounded down to the mV. Runs: signoff sim signoff/weilo.toml
 # inv_chain --corner ff_1v89_70c --at vdd=1.95 --at temp=T for T of -40, 70
@@ -27,7 +33,9 @@ CHAIN_PEAK = {"vgs": 2.012, "vgd": 2.012, "vds": 1.997, "vbs_n": 0.032, "vbs_p":
 
 
 def limit_key(quantity, kind):
-    return f"vbs_{kind}" if quantity == "vbs" else quantity
+    if kind == "n5" or quantity == "vbs":
+        return f"{quantity}_{kind}"
+    return quantity
 
 
 def held_limit(quantity, kind):
@@ -36,7 +44,7 @@ def held_limit(quantity, kind):
 
 def peak_limit(quantity, kind):
     key = limit_key(quantity, kind)
-    return max(CHAIN_PEAK[key], HELD_LIMIT[key])
+    return max(CHAIN_PEAK.get(key, HELD_LIMIT[key]), HELD_LIMIT[key])
 
 
 QUANTITIES = ("vgs", "vgd", "vds", "vbs")
@@ -46,7 +54,7 @@ DATA_BITS = [f"d{bit}" for bit in range(9, -1, -1)]
 JUDGED_CODES = (1023, 0)
 CODE_TOLERANCE = 2
 CHAIN_START = 5e-9
-MOSFET = re.compile(r"sky130_fd_pr__(?:special_)?([np])fet_01v8(_lvt|_hvt)?$")
+MOSFET = re.compile(r"sky130_fd_pr__(?:special_)?([np])fet_(01v8(?:_lvt|_hvt)?|g5v0d10v5)$")
 PASSIVE = re.compile(r"sky130_fd_pr__(cap_mim|res_)")
 STANDARD_CELL = re.compile(r"sky130_fd_sc_")
 ELEMENTS_WITHOUT_DEVICES = set("rclvibefghk")
@@ -190,7 +198,8 @@ def flatten(top, subckts, globals_, keep_standard_cells=False):
             if kind:
                 if len(actual) != 4:
                     raise MeasureError(f"{path}: a MOSFET needs four terminals")
-                devices.append(Device(path, kind.group(1), cells, *actual))
+                thick = "5" if kind.group(2) == "g5v0d10v5" else ""
+                devices.append(Device(path, kind.group(1) + thick, cells, *actual))
             elif PASSIVE.match(model):
                 continue
             elif STANDARD_CELL.match(model) and not keep_standard_cells:
@@ -361,7 +370,7 @@ def quantity(device, name, columns):
         value = np.abs(gate - drain)
     elif name == "vds":
         value = np.abs(drain - source)
-    elif device.kind == "n":
+    elif device.kind.startswith("n"):
         value = body - np.minimum(source, drain)
     else:
         value = np.maximum(source, drain) - body
