@@ -361,9 +361,8 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1220 870 2 0 {name=l107 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 1220 930 2 0 {name=l108 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 900 0 0 {name=l109 sig_type=std_logic lab=sampdb}
+C {lab_pin.sym} 1180 900 0 0 {name=l109 sig_type=std_logic lab=sampb}
 C {lab_pin.sym} 1220 900 2 0 {name=l110 sig_type=std_logic lab=vss}
-T {Lets go half a nanosecond after MPH takes hold, so its falling gate cannot kick cascode below vss} 1270 880 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=MPH
 L=0.15
 W=0.42
