@@ -286,7 +286,7 @@ T {Boost to gate. Long, so that the pull-down drags little charge out of boost} 
 T {before MPX turns it off, and short enough that gate keeps up with boost on closing.} 1270 305 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MPX
 L=0.15
-W=2
+W=0.42
 nf=1
 mult=1
 model=pfet_01v8
@@ -296,10 +296,11 @@ C {lab_pin.sym} 1220 370 2 0 {name=l87 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 1220 430 2 0 {name=l88 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1180 400 0 0 {name=l89 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1220 400 2 0 {name=l90 sig_type=std_logic lab=boost}
-T {Lifts pgate to boost as soon as gate falls; strong against MNX} 1270 380 0 0 0.25 0.25 {}
+T {Lifts pgate to boost once gate falls. Narrow against MNX, because gate lags boost while the switch} 1270 380 0 0 0.25 0.25 {}
+T {closes, and a strong MPX then lifts pgate, turns MPT off and leaves the switch half on.} 1270 405 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=MNX
-L=0.5
-W=0.42
+L=0.15
+W=1
 nf=1
 mult=1
 model=nfet_01v8

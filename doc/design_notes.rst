@@ -120,6 +120,99 @@ plain ngspice were exploration decks outside the project.
    the bootstrapped switch of the next release, whose gate follows the
    input, replaces the T-switch's input-side gates.
 
+1.8 A pumped charger holds nothing through a reset
+   The charger of the plan, an NMOS whose gate a cross-coupled doubler lifts
+   to about twice vdd, charges the boot capacitor only after an edge of its
+   pump. With the switch held in hold from the start, as through a reset,
+   the pump sat at its static level and the capacitor held 5 mV, so the
+   first sample of a 0.5 V input reached 0.449 V (plain ngspice deck of the
+   switch with 512 Cu at tt). Fix: a PMOS charger from vdd to boost, with
+   its gate on the switch's gate and its well on boost. It is on whenever
+   the switch is off, with no clock, and is off while boost is above vdd.
+
+1.9 Boost and base dragged below ground at opening
+   With a 10 x 10 um capacitor, a 1 um PMOS from boost to the gate and base
+   pulled to vss at once, opening the switch dragged boost and base down
+   together: base reached -0.33 V and the charger's vdd-side junction was
+   forward-biased by up to 0.46 V (plain ngspice, tt, inputs of 0.5 to
+   1.7 V). Between MIN turning off and the base pull-down taking hold, boost
+   and base float as a pair with little capacitance to ground, and the
+   gate's pull-down drags them through MPT and the gate capacitances. Fix: a
+   20 x 20 um capacitor, MPT of 0.42/0.5 um, an 8 um charger that pins boost
+   to vdd, and a weak base pull-down (0.42/1 um) that starts about 1 ns
+   after the gate has fallen, so base falls over tens of nanoseconds while
+   the charger keeps up. The charger's forward bias is now 40 to 80 mV at
+   the three corners (stress bench), against 0.1 V.
+
+1.10 A long inverter with no load overshoots its rail
+   The first delay stages, 0.42/1 um inverters that drove only the next
+   gate, kicked their outputs 0.2 V past the rail on the edges of samp and
+   forward-biased their own PMOS drains by 0.21 V at ss (plain ngspice).
+   The channel charge of a long device that just turned off is large
+   against so small a load. Fix: 0.42/0.5 um stages, each loaded by 1/1 um
+   NMOS and PMOS gate capacitors.
+
+1.11 The pull-down cascode
+   A cascode with its gate on vdd cannot take the gate down within 1.95 V.
+   When the clocked pull-down turns on, the node below the cascode falls at
+   once, while the gate still sits a boost above the input. Even if that
+   node stayed at vdd less a threshold, the cascode would hold 2.1 to 2.2 V
+   for a 1.7 V input. Three attempts are recorded (stress bench at tt, ss
+   and ff).
+
+   - A 0.5/0.15 um nfet_01v8 cascode: |VDS| peaks at 2.84 V at tt for about
+     0.2 ns on each opening (row stress_switch_vds_peak, -842 mV), and its
+     level held for 1 ns stays within 1.95 V.
+   - A 1/0.5 um nfet_g5v0d10v5 cascode, judged against its own range in the
+     kit's device details (|VGS| 5.5 V, VDS 11 V, no forward body bias):
+     every other row of the switch is met, but its drain or source sits
+     0.8 to 3.5 mV below vss for 1 ns when samp rises and when the plates
+     step in hold, and peaks at 5 to 22 mV of forward bias (rows
+     stress_switch_vbs_held and _vbs_peak). The gate node is held only
+     through the cascode and the pull-down, and the edges of samp and of
+     the top plate couple into it.
+   - The same, with the clocked pull-down released half a nanosecond after
+     the node's hold device: the node floated at the opening edge and MPH's
+     gate kicked it 0.21 V above vdd (switch rows vbs_peak -107 to -110 mV,
+     vgd_peak -130 mV at ff).
+
+   The thick-oxide cascode with the pull-down on sampb is kept, and the two
+   forward-bias rows stay in signoff/pending with their figures.
+
+1.12 The oxide at the plate end of the switch
+   The gate rides a boost above the input, and while the plate follows a
+   full-scale step the switch drops Ron/(1 kOhm + Ron) of the step, which
+   adds to the oxide voltage at the plate end. With a 2 um switch |VGD|
+   reached 2.02 to 2.04 V for tens of nanoseconds at ss and tt, and with a
+   4 um switch 1.99 V at ss, 1.89 V, 0 C (plain ngspice, inputs stepping
+   from 0.5 to 1.7 V). Fix: an 8 um switch of two fingers round a drain on
+   the plate, with Ron of 147 Ohm at ss_1v71_0c (switch bench), which keeps
+   1.94 V there.
+
+1.13 A switch left half on by MPX
+   The model's injection run at ff_1v89_70c read a sampled level of 1.5026 V
+   for a 1.7 V input, and 1.3587 V for 1.5 V in one seed, so the model's
+   SFDR fell to 62.6 dB. The input of that run steps as the switch closes.
+   Base then rose fast through MIN, boost with it, and the gate lagged boost
+   behind the 0.42/0.5 um MPT by more than a threshold, so the 2 um MPX
+   lifted pgate, turned MPT off and left the gate at 2.2 V (ngspice on the
+   run's own deck). Fix: MPX of 0.42/0.15 um against MNX of 1/0.15 um, so
+   pgate stays on base while the gate catches up. A plain ngspice deck that
+   steps the input as the switch closes now samples every level at
+   ss_1v71_0c, tt_1v80_27c and ff with 1.71 V and 70 C.
+
+1.14 Gain units sized again for the new switch
+   With the gain units of the fourth release (2.092 Cu) the bootstrapped
+   switch left dac_gain at +0.306, +0.310 and +0.302 % at tt, ss and ff, an
+   over-compensation of 85 fF a side, because the T-switch's charge
+   injection had stood for about 84 fF of fixed capacitance. Fix: each gain
+   unit 0.801 Cu smaller (1.291 Cu, two MIM pieces of 1.965 um and the
+   metal plate), the fillers of the 256 Cu and 128 Cu capacitors lengthened,
+   and the array drawn and signed off again. dac_gain then reads +0.014,
+   +0.017 and +0.010 %. The residual now moves by 0.008 % between the
+   corners, against 0.18 % with the T-switch, because the fixed capacitance
+   that is left scales with the array.
+
 2. Capacitor DAC
 ----------------
 

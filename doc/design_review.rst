@@ -332,9 +332,12 @@ own, and the runs that cover them are named in the last column.
        drivers of T2 the low top plate dips by at most 12 mV at the MSB
        trial, so the boosted PMOS now holds at most 1.886, 1.840 and
        1.914 V at tt, ss and ff.
-     - stress bench, row stress_switch_vgs_held (met at every corner);
-       the switch's other failing rows stay in signoff/pending, open for
-       the fifth release
+     - Fixed in the fifth release: the bootstrapped switch's gate rides
+       at most vdd above the input, and its boosted devices hold at most
+       1.89 V for 1 ns at ff_1v89_70c (design notes 1.8 to 1.13). Stress
+       bench at tt, ss and ff, rows stress_switch_vgs_held, _vgd_held,
+       _vds_held and their peak rows, all met; the thick-oxide cascode's
+       forward-bias rows stay in signoff/pending (design note 1.11)
    * - T2
      - Bottom plates fall to -0.45 V at ff and -0.64 V at ss, and a low top
        plate below ground for 5 ns, when the 256 Cu and 128 Cu bits change on
@@ -374,9 +377,9 @@ own, and the runs that cover them are named in the last column.
      - The set-reset stage is rebuilt and its nodes carry MOS gate
        capacitors (design notes 3.10 and 3.11). The switch's phase logic
        is replaced with the switch in the fifth release.
-     - stress bench: the analog rows are met at ff_1v89_70c; the
-       switch's peak rows at ff and its boost-well rows at every corner
-       stay in signoff/pending, open for the fifth release
+     - stress bench: the analog rows are met at ff_1v89_70c, and the
+       bootstrapped switch's phase logic meets the peak rows there (least
+       margin 3.4 mV, |VDS| of a loaded delay stage, design note 1.10)
    * - T6
      - The top-level transient is slow and large, and CI took 37 to 39
        minutes on 8 cores and 86 minutes beside other work.
@@ -410,8 +413,13 @@ own, and the runs that cover them are named in the last column.
      - Three centre dummies where the README names one, the met5 bar over
        bare field (34 fF to the substrate).
      - minor
-     - Fixed with the redrawn array.
-     - open, fifth release
+     - The bar runs over the dummy ring's upper row (design note 2.16),
+       the dummies are described as drawn, array.dnl_lsb is stated in LSB
+       of one side (1 Cu), and the cell is a routing keep-out for the level
+       above. With the gain units sized again one dummy is left near the
+       centre.
+     - signoff run signoff/cdac_array.toml (SIGNOFF PASS, fault caught);
+       README section 6 and datasheet section 9
    * - T11
      - The set-reset stage's stacked nodes are kicked to -0.20 V and float,
        so the upper NMOS holds 2.00 V at tt and 2.10 V at ff.
@@ -441,16 +449,25 @@ are listed below.
      - The bootstrapped switch's pull-down cascode sees about 2.1 V at ff and
        2.3 V at ss while sampling a 1.70 V input, if the node under it floats.
      - serious
-     - That node is held at vdd while the switch is on, and the PMOS between
-       the boot capacitor and the gate turns off first.
-     - open, fifth release
+     - That node is held at vdd while the switch is on (MPH), so the
+       cascode holds at most the input less 0.1 vdd while sampling. On the
+       opening edge the node falls at once while the gate is still high,
+       which no 1.8 V cascode survives, so the cascode is a thick-oxide
+       nfet_g5v0d10v5 (design note 1.11).
+     - stress bench at tt, ss and ff: the cascode's |VDS| is judged against
+       its own 11 V range; its forward-bias rows are in signoff/pending
    * - P2
      - The boot capacitor is uncharged at the first conversion after reset.
      - serious
      - The switch is held in hold and the latch clock stopped while rst_n is
        low, and conversions are counted from the release of reset.
-     - open, fifth release; the stress bench already converts three times
-       and judges the last two
+     - The logic holds samp low and cmp_clk low while rst_n is low, and
+       the first edge after release starts a whole conversion. The
+       switch's charger needs no clock, so the capacitor is full after any
+       reset (design note 1.8).
+     - logic_sim and logic_reset (reset sequence and first conversion
+       checked); dc8 at tt, ss and ff, whose first conversion after reset
+       is exact (datasheet section 3)
    * - P3
      - cmp_noise reads the latch's device noise by instance name, which an
        extraction renumbers.
