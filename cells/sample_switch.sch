@@ -50,7 +50,7 @@ C {lab_pin.sym} 20 -30 2 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 30 2 0 {name=l10 sig_type=std_logic lab=sampdb}
 C {lab_pin.sym} -20 0 0 0 {name=l11 sig_type=std_logic lab=samp}
 C {lab_pin.sym} 20 0 2 0 {name=l12 sig_type=std_logic lab=vdd}
-T {Two slow stages delay samp by about 1 ns. Long devices into gate loads,} 70 -20 0 0 0.25 0.25 {}
+T {Two slow stages delay samp by about 1.5 ns. Long devices into 2 x 1 um gate loads,} 70 -20 0 0 0.25 0.25 {}
 T {because a long inverter with no load kicks its own output 0.2 V past a rail.} 70 5 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNA
 L=0.5
@@ -66,7 +66,7 @@ C {lab_pin.sym} -20 100 0 0 {name=l15 sig_type=std_logic lab=samp}
 C {lab_pin.sym} 20 100 2 0 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MCA
 L=1
-W=1
+W=2
 nf=1
 mult=1
 model=nfet_01v8
@@ -79,7 +79,7 @@ C {lab_pin.sym} 20 200 2 0 {name=l20 sig_type=std_logic lab=vss}
 T {gate loads of the delay} 70 180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MCAP
 L=1
-W=1
+W=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -115,7 +115,7 @@ C {lab_pin.sym} -20 500 0 0 {name=l31 sig_type=std_logic lab=sampdb}
 C {lab_pin.sym} 20 500 2 0 {name=l32 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MCE
 L=1
-W=1
+W=2
 nf=1
 mult=1
 model=nfet_01v8
@@ -127,7 +127,7 @@ C {lab_pin.sym} -20 600 0 0 {name=l35 sig_type=std_logic lab=sampd}
 C {lab_pin.sym} 20 600 2 0 {name=l36 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MCEP
 L=1
-W=1
+W=2
 nf=1
 mult=1
 model=pfet_01v8

@@ -166,9 +166,9 @@ plain ngspice were exploration decks outside the project.
    - A 1/0.5 um nfet_g5v0d10v5 cascode, judged against its own range in the
      kit's device details (|VGS| 5.5 V, VDS 11 V, no forward body bias):
      every other row of the switch is met, but its drain or source sits
-     0.8 to 3.5 mV below vss for 1 ns when samp rises and when the plates
-     step in hold, and peaks at 5 to 22 mV of forward bias (rows
-     stress_switch_vbs_held and _vbs_peak). The gate node is held only
+     0.8 to 3.6 mV below vss for 1 ns when samp rises and when the plates
+     step in hold, and peaks at 9.0 to 19.0 mV of forward bias (rows
+     stress_switch_vbs_held and _vbs_peak, ff, tt and ss). The gate node is held only
      through the cascode and the pull-down, and the edges of samp and of
      the top plate couple into it.
    - The same, with the clocked pull-down released half a nanosecond after
@@ -192,14 +192,17 @@ plain ngspice were exploration decks outside the project.
 1.13 A switch left half on by MPX
    The model's injection run at ff_1v89_70c read a sampled level of 1.5026 V
    for a 1.7 V input, and 1.3587 V for 1.5 V in one seed, so the model's
-   SFDR fell to 62.6 dB. The input of that run steps as the switch closes.
-   Base then rose fast through MIN, boost with it, and the gate lagged boost
+   SFDR fell to 62.6 dB, 3 of 10 seeds below 72 dB. The input of that run
+   steps as the switch closes. Base then rose fast through MIN, boost with
+   it, and the gate lagged boost
    behind the 0.42/0.5 um MPT by more than a threshold, so the 2 um MPX
    lifted pgate, turned MPT off and left the gate at 2.2 V (ngspice on the
    run's own deck). Fix: MPX of 0.42/0.15 um against MNX of 1/0.15 um, so
    pgate stays on base while the gate catches up. A plain ngspice deck that
    steps the input as the switch closes now samples every level at
-   ss_1v71_0c, tt_1v80_27c and ff with 1.71 V and 70 C.
+   ss_1v71_0c, tt_1v80_27c and ff with 1.71 V and 70 C, and the model at
+   ff_1v89_70c reads an SFDR of 81.9 to 86.5 dB over its 10 seeds (`signoff
+   sim signoff/weilo.toml model --corner ff_1v89_70c`).
 
 1.14 Gain units sized again for the new switch
    With the gain units of the fourth release (2.092 Cu) the bootstrapped
