@@ -34,6 +34,15 @@ xcbuf  clka 0 0 vdd vdd clk  sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 xswp   vinp top_p samp vdd 0  sample_switch
 xswn   vinn top_n samp vdd 0  sample_switch
+
+* The operating point cannot know the charge of the switches' boot
+* capacitors, which only a hold phase puts there, and with mismatch it left
+* some switches half open. These sources set each capacitor to 0.95 vdd
+* through 1 Gohm, which is open at every frequency of the analyses.
+vbtp   btp  xswp.base  {0.95*vdd}
+vbtn   btn  xswn.base  {0.95*vdd}
+rbtp   btp  xswp.boost 1e9  noisy=0
+rbtn   btn  xswn.boost 1e9  noisy=0
 xdacp  top_p vinp samp vdd 0 0 0 0 0 0 0 0 0
 +      vdd 0 0 0 0 0 vref vdd 0  cdac
 xdacn  top_n vinn samp 0 vdd vdd vdd vdd vdd vdd vdd vdd 0

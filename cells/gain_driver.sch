@@ -51,6 +51,19 @@ C {lab_pin.sym} -20 700 0 0 {name=l16 sig_type=std_logic lab=late}
 C {lab_pin.sym} 20 730 2 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 700 2 0 {name=l18 sig_type=std_logic lab=vss}
 T {gate capacitance of the delay} 70 720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 850 0 0 {name=MCLP
+L=2
+W=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 820 2 0 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 850 0 0 {name=l92 sig_type=std_logic lab=late}
+C {lab_pin.sym} 20 880 2 0 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 850 2 0 {name=l94 sig_type=std_logic lab=vdd}
+T {and while late is low, when the falling samp kicks it below vss through MPL} 70 870 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=MPE
 L=0.15
 W=0.84

@@ -337,21 +337,21 @@ C {lab_pin.sym} 1220 730 2 0 {name=l100 sig_type=std_logic lab=base}
 C {lab_pin.sym} 1180 700 0 0 {name=l101 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1220 700 2 0 {name=l102 sig_type=std_logic lab=vss}
 T {puts the capacitor on the input while on} 1270 680 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 800 0 0 {name=MCG
-L=0.5
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 1200 800 0 0 {name=MCG
+L=0.9
 W=1
 nf=1
 mult=1
-model=nfet_g5v0d10v5
+model=nfet_05v0_nvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 770 2 0 {name=l103 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1220 830 2 0 {name=l104 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 1180 800 0 0 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 800 2 0 {name=l106 sig_type=std_logic lab=vss}
-T {Thick-oxide cascode of the pull-down. When cascode is pulled down it falls to vdd less a threshold at once,} 1270 780 0 0 0.25 0.25 {}
-T {while gate still sits a boost above the input, so this device takes up to about 3 V across it for a fraction} 1270 805 0 0 0.25 0.25 {}
-T {of a nanosecond. A 1.8 V cascode held 2.8 V there. Narrow, so gate falls in about 0.5 ns and MPX turns MPT off first.} 1270 830 0 0 0.25 0.25 {}
+T {5 V native cascode of the pull-down. When cascode is pulled down it falls at once while gate still sits a} 1270 780 0 0 0.25 0.25 {}
+T {boost above the input, so this device takes up to about 3 V for a fraction of a nanosecond; a 1.8 V cascode} 1270 805 0 0 0.25 0.25 {}
+T {held 2.8 V there. With its source at vdd its threshold is high enough that it leaks 0.1 nA at ff, 70 C while on.} 1270 830 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MPD
 L=0.15
 W=0.5
@@ -381,7 +381,7 @@ T {the boosted gate against a floating node} 1270 1005 0 0 0.25 0.25 {}
 T {Switch} 1000 1120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1250 0 0 {name=MSW
 L=0.15
-W=8
+W=10
 nf=2
 mult=1
 model=nfet_01v8
@@ -391,7 +391,7 @@ C {lab_pin.sym} 1220 1220 2 0 {name=l115 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1220 1280 2 0 {name=l116 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1180 1250 0 0 {name=l117 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1220 1250 2 0 {name=l118 sig_type=std_logic lab=vss}
-T {Ron about 130 Ohm at ss, 1.71 V, 0 C. Wide, because the gate rides about vdd above the} 1270 1230 0 0 0.25 0.25 {}
+T {Ron about 120 Ohm at ss, 1.71 V, 0 C. Wide, because the gate rides about vdd above the} 1270 1230 0 0 0.25 0.25 {}
 T {input and a full-scale step drops Ron/(1 kOhm + Ron) of itself across the switch, which} 1270 1255 0 0 0.25 0.25 {}
 T {adds to the oxide voltage at the plate end. Two fingers round a shared drain on the plate.} 1270 1280 0 0 0.25 0.25 {}
 T {Estimated wire loads} 1000 1380 0 0 0.3 0.3 {}

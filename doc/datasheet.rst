@@ -11,8 +11,9 @@ Weilo 10-bit 200 kS/s SAR ADC
 Weilo is a 10-bit, 200 kS/s fully differential successive-approximation ADC,
 delivered as an analog hard macro on SKY130 (sky130A) for wearable ECG and EEG
 acquisition. The input is sampled on the top plates of two binary
-cap_mim_m3_1 arrays, one a side, through CMOS T-switches whose top-side PMOS
-gate is kicked above vdd while the switch is open. A resistively loaded NMOS
+cap_mim_m3_1 arrays, one a side, through bootstrapped NMOS switches whose
+gate rides about vdd above the input while they are closed. A resistively
+loaded NMOS
 preamplifier, biased by a self-biased cascoded mirror, drives a StrongARM
 latch. SAR logic synthesised to sky130_fd_sc_hd sets the bottom plates with
 complementary set-and-test switching, one driver a bit from vref, so the
@@ -40,8 +41,9 @@ The blocks are listed in the table below.
    * - Block
      - Contents
    * - sample_switch
-     - low-threshold transmission gate in a T arrangement, with a boosted
-       top-side PMOS gate in hold
+     - bootstrapped nfet_01v8 switch with a 20 x 20 um MIM boot capacitor,
+       a static PMOS charger and a 5 V native cascode in its gate
+       pull-down (section 4.4)
    * - cdac_array
      - one side's capacitors (binary units, termination, two trim banks, two
        gain units, dummies), drawn and extracted (section 9)
@@ -204,9 +206,14 @@ The outputs drive 10 fF each.
      - 4.1666
      - us
 
-After rst_n is released the counter starts at cycle 0, so the first
-conversion samples until the second rising edge of clk and its result is
-valid at the twelfth. The dc8 bench discards that first result.
+While rst_n is low samp and cmp_clk are held low, so the switches stay open
+while their boot capacitors charge and the latch rests in its reset phase.
+The first rising edge of clk after rst_n is released starts cycle 0 of a
+whole conversion: samp rises at that edge and falls at the second, and the
+result is valid at the twelfth edge after the first. No valid pulse comes
+before it. That first conversion is exact at every corner (dc8 in the check,
+whose first conversion converts the centre of code 960 after 1 us of reset),
+and the dc8 bench leaves it out of its eight measured inputs.
 
 The logic's timing was closed by the kit's stock OpenROAD flow on sar_logic
 alone (bench logic_flow, ``make logic-flow``), with the slow (ss, 100 C,
@@ -516,13 +523,81 @@ every other analog device (565 MOSFETs in all).
      - -56.4 / -94.1
      - -85.2 / -151.4
 
-The boosted T-switch fails its forward-bias rows at every corner, on the
-well device of its boost, and its peak rows at ff, on its phase logic. These
-rows stay open until the bootstrapped switch replaces it. The reference
+Every device meets its limits at the three corners. The 5 V native cascode
+in each switch's gate pull-down (nfet_05v0_nvt) is held to its own range in
+the same document, 5.5 V on every terminal pair and 0.3 V of forward body
+bias, because it takes about 3 V across it for a fraction of a nanosecond
+as the switch opens, which no 1.8 V device could hold. The reference
 droops to 1.086, 1.107 and 1.063 V at the MSB trial through its 50 Ohm source (tt, ss and
 ff, stress bench in the check), and the DAC still settles to within
 0.0017 LSB 50 ns after an 896 LSB step (dac_gain in the check, worst
 corner), so no decoupling capacitor is placed on vref.
+
+4.4 Sample switch
+~~~~~~~~~~~~~~~~~
+
+Each input is sampled through a 10 um nfet_01v8 of two fingers, with its
+body on vss and its drain on the top plate, whose gate is bootstrapped by a
+20 x 20 um MIM capacitor. In hold the gate is pulled to vss through a 5 V
+native cascode (nfet_05v0_nvt, its gate on vdd) and a clocked NMOS,
+the capacitor's bottom plate (base) is pulled to vss, and a PMOS charges its
+top (boost) to vdd. That PMOS takes the switch's gate as its own gate, so it
+needs no clock and the capacitor is full after any length of reset. When
+samp rises the pull-downs let go, the node under the cascode is held at vdd,
+and about 1.5 ns later a kick device puts the gate of the PMOS between boost
+and the switch's gate (pgate) on base. The gate then follows boost, base is
+put on the input through a second NMOS, and pgate follows base, so no device
+holds more than the capacitor's voltage. When samp falls the gate is pulled
+down at once, the PMOS from boost to pgate turns the gate's PMOS off, and
+base is released to vss 2 to 3 ns later, slowly enough that the charger
+holds boost near vdd. The figures of the switch are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 30
+
+   * - Parameter
+     - ss_1v71_0c
+     - tt_1v80_27c
+     - ff_1v89_70c
+     - Unit
+     - Run
+   * - On-resistance, 0.5 to 1.7 V, worst (at most 1600 at ss)
+     - 146.5
+     - 132.8
+     - 132.5
+     - Ohm
+     - check at ss, bench switch; sim switch at tt and ff
+   * - Gate above the input while closed, inputs of 0.5 to 1.7 V
+     - 1.65 to 1.67
+     - 1.72 to 1.75
+     - 1.70 to 1.81
+     - V
+     - plain ngspice deck of the switch with 512 Cu
+   * - Gate within 0.3 V of the input after samp falls through half of vdd
+     - 0.80 to 0.95
+     -
+     - 0.48 to 0.65
+     - ns
+     - plain ngspice deck of the switch with 512 Cu
+   * - Base released after samp falls through half of vdd
+     - 3.25
+     -
+     - 2.00
+     - ns
+     - plain ngspice deck of the switch with 512 Cu
+
+The gain units start to drive about 4 ns after samp falls, once the switch
+is open. The hold droop is 0.0001 LSB for a plate at 1.10 V and 0.00015 LSB
+for a plate at 1.70 V at ff_1v89_70c with vdd at 1.71 V (check, bench
+switch), because the gate sits at vss in hold and every input and plate is
+at least 0.48 V above it. The gate's swing couples into the input while the
+switch closes and opens. The charge left on the top plate is 0.6 to 1.0 mV
+below the input and varies with it by 0.04 to 0.06 mV a volt (plain ngspice
+at ss_1v71_0c, tt_1v80_27c and ff_1v89_70c, five inputs of 0.5 to 1.7 V),
+against about 3 mV a volt for the T-switch of
+the fourth release, so the fixed top-plate capacitance that the gain units
+cancel fell from about 220 to about 130 fF a side (dac_gain, cfixed_ff).
 
 5. Power
 --------
@@ -859,29 +934,13 @@ corner and sample (sections 4.2, 4.3 and 7, and the README's results) but the
 rows in signoff/pending, so ``signoff run signoff/weilo.toml`` in the CI run
 of ``make check`` ends in SIGNOFF OPEN. The following limitations are known.
 
-- The boosted T-switch fails five of the stress rows of section 4.3: the
-  well device of its boost is forward-biased at every corner, and its phase
-  logic overshoots beyond the peak limits at ff_1v89_70c. The bootstrapped
-  input switch of the next release replaces it.
-- At the crossing of ff, 70 C with a 1.71 V supply a gain switch's PMOS is
-  forward-biased by 0.131 V at its peak, against 0.1 V, when the T-switch's
-  input-side gates kick a high input above the supply. At ss_1v71_0c that
-  row is met by 1.7 mV.
-- The residual gain error at the crossing of ff, 70 C with a 1.71 V supply
-  is -0.105 %, beyond its 0.1 % budget, while the three corners meet it.
-  The gain units are re-centred with the redrawn array of the next release.
-- The model's SFDR after trim misses the 72 dB stretch row in one of 10
-  seeds at ff_1v89_70c (section 7). The third harmonic sets it, from the
-  odd part of the charge that the sample switch leaves when it opens. The
-  stretch row gates nothing.
 - The model takes the comparator as an offset and a Gaussian noise drawn at
   each trial. It leaves out the latch's kickback, the DAC's settling and the
   switch's hold droop, which the transistor benches cover, and it is compared
   with the transistors at the eight DC inputs only.
-- The effective fixed top-plate capacitance, about 220 fF a side with the
-  switch's charge injection and the array's top-plate wiring, is above its
-  150 fF budget. The gain units cancel it at trim code 100, and at trim
-  codes 000 and 111 the residual goes beyond 0.1 %.
+- The gain units cancel the fixed top-plate capacitance, about 130 fF a
+  side, at trim code 100. At trim codes 000 and 111 the residual goes just
+  beyond 0.1 %, as the architecture expects.
 - The preamplifier contributes 0.29 to 0.36 mV rms of the comparator noise,
   above the architecture's 0.2 mV budget but inside the limit.
 - The comparator's offset sigma of 8.45 mV over seeds 1 to 30 is above the
@@ -891,9 +950,11 @@ of ``make check`` ends in SIGNOFF OPEN. The following limitations are known.
   corners of 1.60 and 1.95 V, outside the macro's supply range, because the
   kit has no views at 1.71 and 1.89 V. The stress bench leaves the logic's
   standard cells out for the same reason.
-- The static trims, the switches' boost and the preamplifier are simulated
+- The static trims, the switches and the preamplifier are simulated
   without mismatch in the converter's transistor benches, and so is the
-  stress bench. In hold the switch draws up to 1.7 uA from a low input at ff.
+  stress bench. The stress bench judges the last two of three conversions,
+  not the release of reset, and runs at the input common mode of 1.10 V
+  only.
 - Only the capacitor array is drawn. The switches, comparator, drivers and
   logic have no layout, so the macro has no outline, pin placement or area
   yet.

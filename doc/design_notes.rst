@@ -149,35 +149,43 @@ plain ngspice were exploration decks outside the project.
    gate, kicked their outputs 0.2 V past the rail on the edges of samp and
    forward-biased their own PMOS drains by 0.21 V at ss (plain ngspice).
    The channel charge of a long device that just turned off is large
-   against so small a load. Fix: 0.42/0.5 um stages, each loaded by 1/1 um
-   NMOS and PMOS gate capacitors.
+   against so small a load. Fix: 0.42/0.5 um stages, each loaded by NMOS
+   and PMOS gate capacitors. With 1/1 um capacitors the hold edge from the
+   logic's flop still kicked sampdb 0.1 V below vss at ff_1v89_70c, 3.4 mV
+   inside the |VDS| peak limit (stress bench), and with 2/1 um capacitors the
+   least peak margin of the switch rows there is 41.4 mV.
 
 1.11 The pull-down cascode
    A cascode with its gate on vdd cannot take the gate down within 1.95 V.
    When the clocked pull-down turns on, the node below the cascode falls at
    once, while the gate still sits a boost above the input. Even if that
    node stayed at vdd less a threshold, the cascode would hold 2.1 to 2.2 V
-   for a 1.7 V input. Three attempts are recorded (stress bench at tt, ss
-   and ff).
+   for a 1.7 V input. Three cascodes were tried (stress bench at tt, ss and
+   ff).
 
-   - A 0.5/0.15 um nfet_01v8 cascode: |VDS| peaks at 2.84 V at tt for about
-     0.2 ns on each opening (row stress_switch_vds_peak, -842 mV), and its
-     level held for 1 ns stays within 1.95 V.
-   - A 1/0.5 um nfet_g5v0d10v5 cascode, judged against its own range in the
-     kit's device details (|VGS| 5.5 V, VDS 11 V, no forward body bias):
-     every other row of the switch is met, but its drain or source sits
-     0.8 to 3.6 mV below vss for 1 ns when samp rises and when the plates
-     step in hold, and peaks at 9.0 to 19.0 mV of forward bias (rows
-     stress_switch_vbs_held and _vbs_peak, ff, tt and ss). The gate node is held only
-     through the cascode and the pull-down, and the edges of samp and of
-     the top plate couple into it.
-   - The same, with the clocked pull-down released half a nanosecond after
-     the node's hold device: the node floated at the opening edge and MPH's
-     gate kicked it 0.21 V above vdd (switch rows vbs_peak -107 to -110 mV,
-     vgd_peak -130 mV at ff).
+   - A 0.5/0.15 um nfet_01v8: |VDS| peaks at 2.84 V at tt for about 0.2 ns
+     on each opening (row stress_switch_vds_peak, -842 mV), while its level
+     held for 1 ns stays within 1.95 V.
+   - A 1/0.5 um nfet_g5v0d10v5, whose range in the kit's device details
+     allows |VGS| of 5.5 V and VDS of 11 V but no forward body bias: its
+     drain, the switch's gate node, sits 0.8 to 3.6 mV below vss for 1 ns
+     when samp rises and when the plates step in hold, and peaks at 9.0 to
+     19.0 mV of forward bias (rows stress_switch_vbs_held and _vbs_peak).
+     No pull-down holds a node that is kicked below vss exactly at vss.
+     Releasing the clocked pull-down half a nanosecond after MPH made it
+     worse: the node floated at the opening edge and MPH's gate kicked it
+     0.21 V above vdd.
+   - A 1/0.9 um nfet_05v0_nvt with its gate on vdd, whose range allows
+     5.5 V on every terminal pair and 0.3 V of forward body bias. While the
+     switch is on its source sits at vdd, and the body effect raises its
+     threshold so far that it leaks 6 pA at tt and 0.12 nA at ff, 70 C (plain
+     ngspice, 1.6 V across it), 0.13 mV of gate over a sampling phase.
+     Every row of the switch is met.
 
-   The thick-oxide cascode with the pull-down on sampb is kept, and the two
-   forward-bias rows stay in signoff/pending with their figures.
+   Fix: the 5 V native cascode. A native device gated by sampb instead of
+   vdd let the gate node float from the fall of samp to the kick, and its
+   gate-drain capacitance took the gate to -0.13 V, so its gate stays on
+   vdd.
 
 1.12 The oxide at the plate end of the switch
    The gate rides a boost above the input, and while the plate follows a
@@ -185,9 +193,9 @@ plain ngspice were exploration decks outside the project.
    adds to the oxide voltage at the plate end. With a 2 um switch |VGD|
    reached 2.02 to 2.04 V for tens of nanoseconds at ss and tt, and with a
    4 um switch 1.99 V at ss, 1.89 V, 0 C (plain ngspice, inputs stepping
-   from 0.5 to 1.7 V). Fix: an 8 um switch of two fingers round a drain on
-   the plate, with Ron of 147 Ohm at ss_1v71_0c (switch bench), which keeps
-   1.94 V there.
+   from 0.5 to 1.7 V), and with an 8 um switch and the native cascode
+   1.954 V at ss, 1.89 V, 0 C. Fix: a 10 um switch of two fingers round a
+   drain on the plate, which keeps 1.925 V there (plain ngspice).
 
 1.13 A switch left half on by MPX
    The model's injection run at ff_1v89_70c read a sampled level of 1.5026 V
@@ -421,6 +429,18 @@ plain ngspice were exploration decks outside the project.
    `python3 -m pytest -q tests` failed in tests/test_acm_gain.py, which
    reads build/netlist/preamp.spice. Fix: `make netlists` first, as
    `make test` does through `make all`, and then all 279 tests pass.
+
+2.18 The gain-unit driver's delay node below vss
+   With the bootstrapped switches samp carries less gate load than with the
+   T-switch, whose phase logic had 2 um long devices on it, and its falling
+   edge is faster. The 0.42/2 um pull-up of the gain-unit driver's enable
+   delay then kicked its own output (late) about 0.1 V below vss, and its
+   |VDS| peaked at 1.994 V at ff_1v89_70c, 2.8 mV inside the peak limit
+   (stress bench, row stress_analog_vds_peak; 21.2 mV in the fourth
+   release). The NMOS gate capacitor on late holds little charge while late
+   is low. Fix: a 2/2 um PMOS gate capacitor on late as well, which gives
+   48.6 mV there, the least analog peak margin now being 32.3 mV of |VGS| on
+   a trim driver.
 
 3. Comparator and bias
 ----------------------
@@ -754,6 +774,18 @@ plain ngspice were exploration decks outside the project.
    is the transition from 1022 to 1023 itself, so either code is right. Fix:
    the judged codes are held to the DC error limit of 2 LSB, and the CI run
    reads 1023, 1022 and 1023 at tt, ss and ff, and 0 at every corner.
+
+5.11 An operating point with uncharged boot capacitors
+   The model's runs at ss_1v71_0c read a comparator noise of 2.9 and 3.3 mV
+   rms in three of ten seeds and an SNDR of 48.6 to 51.0 dB there (CI run of
+   `make check`), against 0.31 mV and 60 dB in the others. cmp_noise holds
+   samp high in its operating point, where nothing sets the charge of the
+   switches' boot capacitors, and with mismatch some switches settled half
+   open, so the input's gain to the preamplifier's output fell. Fix: the
+   deck sets each boot capacitor to 0.95 vdd through 1 Gohm from base to
+   boost, which is open at the frequencies of the analyses. The model at
+   ss_1v71_0c then reads 60.0 to 60.2 dB over its ten seeds, and cmp_noise
+   without mismatch is unchanged (0.330 mV at tt_1v80_27c).
 
 6. Crossing runs
 ----------------

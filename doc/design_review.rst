@@ -334,10 +334,8 @@ own, and the runs that cover them are named in the last column.
        1.914 V at tt, ss and ff.
      - Fixed in the fifth release: the bootstrapped switch's gate rides
        at most vdd above the input, and its boosted devices hold at most
-       1.89 V for 1 ns at ff_1v89_70c (design notes 1.8 to 1.13). Stress
-       bench at tt, ss and ff, rows stress_switch_vgs_held, _vgd_held,
-       _vds_held and their peak rows, all met; the thick-oxide cascode's
-       forward-bias rows stay in signoff/pending (design note 1.11)
+       1.95 V for 1 ns at every corner (design notes 1.8 to 1.13). Stress
+       bench at tt, ss and ff, every row of the sample switches met
    * - T2
      - Bottom plates fall to -0.45 V at ff and -0.64 V at ss, and a low top
        plate below ground for 5 ns, when the 256 Cu and 128 Cu bits change on
@@ -379,7 +377,7 @@ own, and the runs that cover them are named in the last column.
        is replaced with the switch in the fifth release.
      - stress bench: the analog rows are met at ff_1v89_70c, and the
        bootstrapped switch's phase logic meets the peak rows there (least
-       margin 3.4 mV, |VDS| of a loaded delay stage, design note 1.10)
+       margin 41.4 mV, |VDS| of a loaded delay stage, design note 1.10)
    * - T6
      - The top-level transient is slow and large, and CI took 37 to 39
        minutes on 8 cores and 86 minutes beside other work.
@@ -452,10 +450,10 @@ are listed below.
      - That node is held at vdd while the switch is on (MPH), so the
        cascode holds at most the input less 0.1 vdd while sampling. On the
        opening edge the node falls at once while the gate is still high,
-       which no 1.8 V cascode survives, so the cascode is a thick-oxide
-       nfet_g5v0d10v5 (design note 1.11).
-     - stress bench at tt, ss and ff: the cascode's |VDS| is judged against
-       its own 11 V range; its forward-bias rows are in signoff/pending
+       which no 1.8 V cascode survives, so the cascode is a 5 V native
+       nfet_05v0_nvt with its gate on vdd (design note 1.11).
+     - stress bench at tt, ss and ff, every row of the sample switches
+       met, the cascode judged against its own 5.5 V range
    * - P2
      - The boot capacitor is uncharged at the first conversion after reset.
      - serious

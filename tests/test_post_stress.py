@@ -19,7 +19,7 @@ XMN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5
 .ends
 .subckt thick_inv a y vdd vss
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1
-XMN y a vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
+XMN y a vss vss sky130_fd_pr__nfet_05v0_nvt L=0.9 W=1
 .ends
 .subckt buf a y vdd vss
 x1 a m vdd vss thick_inv
@@ -129,19 +129,19 @@ def test_body_signs():
 
 
 def test_thick_oxide_limits():
-    # 3 V across a thick-oxide cascode is inside its range and far over a 1.8 V one
+    # 3 V across a 5 V native cascode is inside its range and far over a 1.8 V one
     t = grid()
     columns = {"time": t, "d": pulse(t, 0.0, 3.0, 4 * NS, 3 * NS), "g": np.full_like(t, 1.8),
-               "s": np.zeros_like(t), "b": np.zeros_like(t) + 0.01 * (t > 10 * NS)}
+               "s": np.zeros_like(t), "b": np.zeros_like(t) + 0.35 * (t > 10 * NS)}
     thick = judge([device("xt", "n5")], columns, 0, t[-1])
     thin = judge([device("xn", "n")], columns, 0, t[-1])
-    assert thick[("vds", "peak")].margin_mv == pytest.approx(8000, abs=1e-3)
+    assert thick[("vds", "peak")].margin_mv == pytest.approx(2500, abs=1e-3)
     assert thin[("vds", "peak")].margin_mv == pytest.approx(1e3 * (peak_limit("vds", "n") - 3.0), abs=1e-3)
     assert thin[("vds", "held")].over == {"xn"} and not thick[("vds", "held")].over
 
-    # any forward bias is outside the thick device's range, 0.3 V inside the thin one's
-    assert thick[("vbs", "held")].margin_mv == pytest.approx(-10, abs=1e-3)
-    assert thin[("vbs", "held")].margin_mv == pytest.approx(290, abs=1e-3)
+    # both keep 0.3 V of forward body bias
+    assert thick[("vbs", "held")].margin_mv == pytest.approx(-50, abs=1e-3)
+    assert thin[("vbs", "held")].margin_mv == pytest.approx(-50, abs=1e-3)
 
 
 def test_peak_limits_not_below_held():
@@ -248,7 +248,7 @@ def test_flattened_nets(tmp_path):
     assert skipped == []
 
 
-@pytest.mark.parametrize("line", ["q1 a b c npn", "x3 a b vdd vss sky130_fd_pr__nfet_20v0"])
+@pytest.mark.parametrize("line", ["q1 a b c npn", "x3 a b vdd vss sky130_fd_pr__nfet_g5v0d10v5"])
 def test_unknown_device_fails(tmp_path, line):
     write_run(tmp_path, cells=CELLS.replace("cw m vss 1f", line))
     with pytest.raises(MeasureError, match="unknown device line"):

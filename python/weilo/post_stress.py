@@ -17,10 +17,10 @@ from weilo.measure import MeasureError, crossings, sample_codes
 HOLD_TIME = 1e-9
 HELD_LIMIT = {"vgs": 1.95, "vgd": 1.95, "vds": 1.95, "vbs_n": 0.3, "vbs_p": 0.1}
 
-# The thick-oxide NMOS (nfet_g5v0d10v5, kind n5) is held to its own operating
-# range in the same document: |VGS| 5.5 V, VDS 11 V and no forward body bias.
+# The 5 V native NMOS (nfet_05v0_nvt, kind n5) is held to its own operating
+# range in the same document: |VGS| and |VDS| 5.5 V, forward body bias 0.3 V.
 # The kit's inverters say nothing of its edges, so its peaks keep these too.
-THICK_LIMIT = {"vgs_n5": 5.5, "vgd_n5": 5.5, "vds_n5": 11.0, "vbs_n5": 0.0}
+THICK_LIMIT = {"vgs_n5": 5.5, "vgd_n5": 5.5, "vds_n5": 5.5, "vbs_n5": 0.3}
 HELD_LIMIT.update(THICK_LIMIT)
 
 # Peaks of five sky130_fd_sc_hd__inv_2 at fanout four on their own edges at ff
@@ -54,7 +54,7 @@ DATA_BITS = [f"d{bit}" for bit in range(9, -1, -1)]
 JUDGED_CODES = (1023, 0)
 CODE_TOLERANCE = 2
 CHAIN_START = 5e-9
-MOSFET = re.compile(r"sky130_fd_pr__(?:special_)?([np])fet_(01v8(?:_lvt|_hvt)?|g5v0d10v5)$")
+MOSFET = re.compile(r"sky130_fd_pr__(?:special_)?([np])fet_(01v8(?:_lvt|_hvt)?|05v0_nvt)$")
 PASSIVE = re.compile(r"sky130_fd_pr__(cap_mim|res_)")
 STANDARD_CELL = re.compile(r"sky130_fd_sc_")
 ELEMENTS_WITHOUT_DEVICES = set("rclvibefghk")
@@ -198,7 +198,7 @@ def flatten(top, subckts, globals_, keep_standard_cells=False):
             if kind:
                 if len(actual) != 4:
                     raise MeasureError(f"{path}: a MOSFET needs four terminals")
-                thick = "5" if kind.group(2) == "g5v0d10v5" else ""
+                thick = "5" if kind.group(2) == "05v0_nvt" else ""
                 devices.append(Device(path, kind.group(1) + thick, cells, *actual))
             elif PASSIVE.match(model):
                 continue

@@ -1,8 +1,8 @@
 # Weilo
 
-Weilo is a 10-bit, 200 kS/s fully differential successive-approximation ADC, delivered as an analog hard macro on SKY130 (sky130A) for wearable ECG and EEG acquisition. The input is sampled on the top plates of two binary cap_mim_m3_1 arrays through CMOS T-switches, whose top-side PMOS gate is kicked above vdd while the switch is open. A resistively loaded NMOS preamplifier, biased by a self-biased cascoded mirror, drives a StrongARM latch. SAR logic synthesised to sky130_fd_sc_hd sets the bottom plates with complementary set-and-test switching, through one driver a bit whose rising and falling plates move together. Two gain units a side cancel the gain error that the fixed top-plate capacitance causes. A conversion takes 12 clock cycles of the 2.4 MHz clock: two to sample and ten to decide bits.
+Weilo is a 10-bit, 200 kS/s fully differential successive-approximation ADC, delivered as an analog hard macro on SKY130 (sky130A) for wearable ECG and EEG acquisition. The input is sampled on the top plates of two binary cap_mim_m3_1 arrays through bootstrapped NMOS switches, whose gate rides about vdd above the input while the switch is closed. A resistively loaded NMOS preamplifier, biased by a self-biased cascoded mirror, drives a StrongARM latch. SAR logic synthesised to sky130_fd_sc_hd sets the bottom plates with complementary set-and-test switching, through one driver a bit whose rising and falling plates move together. Two gain units a side cancel the gain error that the fixed top-plate capacitance causes. A conversion takes 12 clock cycles of the 2.4 MHz clock: two to sample and ten to decide bits.
 
-This release holds every analog device to the kit's operating voltages. A stress bench judges every MOSFET of the analog cells over two full-scale conversions. The DAC drivers are rebuilt as one driver a bit with matched edges, the gain-unit drivers as tristate drivers whose wells no input forward-biases, and the latch's set-reset stage without stacked devices. The top-level transients run with ngspice's KLU solver and device bypass. The boosted T-switch stays until the bootstrapped switch of the next release, so the stress rows that only it fails are open (section 10). The drawn capacitor array of one side, signed off on its own with DRC, LVS and its extraction, loads both sides of the converter's benches. The switches, comparator, drivers and logic are schematics, and the datasheet is `doc/datasheet.rst`.
+This release replaces the boosted T-switch with a bootstrapped switch. Its boot capacitor is charged by a PMOS that needs no clock, so the capacitor is full after any reset, and while rst_n is low the logic holds the switches open and stops the latch clock. The first conversion after reset is exact. The gate pull-down runs through a 5 V native cascode, and every device of the analog cells stays within the kit's operating voltages at every corner (stress bench). The gain units are sized again for the smaller fixed capacitance that the new switch leaves, and the capacitor array is drawn and signed off again. The drawn capacitor array of one side, signed off on its own with DRC, LVS and its extraction, loads both sides of the converter's benches. The switches, comparator, drivers and logic are schematics, and the datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
