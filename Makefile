@@ -95,9 +95,9 @@ dc8: all
 
 # The layout picture is made with KLayout's Python, the others from the run
 # folders of signoff sim power at tt_1v80_27c and model at ff_1v89_70c, whose
-# fifth mismatch sample has the largest DNL before trim of that corner.
+# sixth mismatch sample has the largest DNL before trim of that corner.
 POWER_RUN ?= build/signoff/weilo.sim.power/spec/power/tt_1v80_27c
-MODEL_RUN ?= build/signoff/weilo.sim.model/spec/model/ff_1v89_70c_sample_5
+MODEL_RUN ?= build/signoff/weilo.sim.model/spec/model/ff_1v89_70c_sample_6
 
 plots: build/layout/cdac_array.gds
 	$(PYTHON_EXE) layout/render_png.py $< doc/cdac_array.png

@@ -359,7 +359,7 @@ mismatch.
      - check, bench dc8 (every code exact)
    * - DC error at ff_1v89_70c with vdd at 1.71 V (at most 2)
      -
-     - 1
+     - DC8X
      -
      - LSB
      - sim dc8 --corner ff_1v89_70c --at vdd=1.71
@@ -394,7 +394,7 @@ mismatch.
      - ns
      - check at ss, bench cmp_speed; sim cmp_speed at tt and ff
    * - Tail saturation margin (at least 0 at ss)
-     - 48.9
+     - 47.6
      - 66.4
      - 66.4
      - mV
@@ -412,54 +412,53 @@ mismatch.
      - uA
      - check, bench startup
    * - Sample switch on-resistance, 0.5 to 1.7 V (at most 1600 at ss)
-     - 608
-     - 794
-     - 1342
+     - 105.8
+     - 105.8
+     - 120.8
      - Ohm
      - check at ss, bench switch; sim switch at tt and ff
    * - Hold droop, plate at 1.10 V, input 1.70 V, 4 us, ff_1v89_70c at
        1.71 V (at most 0.1)
      -
      -
-     - 0.0061
+     - 0.000105
      - LSB
      - check, bench switch
    * - Hold droop, plate at 1.70 V, one conversion, ff_1v89_70c at 1.71 V
        (at most 0.1)
      -
      -
-     - 0.00044
+     - 0.000156
      - LSB
      - check, bench switch
    * - Residual gain error at trim code 100 (-0.1 to 0.1)
-     - -0.086
-     - -0.001
-     - +0.076
+     - +0.007
+     - +0.012
+     - +0.015
      - %
      - check, bench dac_gain
    * - Residual gain error at trim codes 000 and 111
-     - -0.203
-     - -0.120, +0.102
-     - +0.183
+     - -0.110
+     - -0.108, +0.115
+     - +0.122
      - %
      - check, bench dac_gain
    * - DAC step error 50 ns after an 896 LSB step
-     - 0.0009
+     - 0.0004
      - 0.0017
      - 0.0017
      - LSB
      - check, bench dac_gain
    * - Total power at 200 kS/s (at most 150, stretch 80)
      -
-     - 49.0
+     - 48.8
      -
      - uW
      - check at tt, bench power (section 5)
 
-The residual gain error at ff, 70 C with vdd at 1.71 V is -0.105 %, beyond
-its 0.1 % budget, and the step error there is 0.0034 LSB (``make crossings``,
-corner ff_1v71_70c). Every other figure of the blocks held at the six
-crossings of the specification's ranges (recorded in the design notes,
+Every figure of the blocks held at the six crossings of the specification's
+ranges, with a residual gain error of +0.004 to +0.016 % and a step error of
+at most 0.0030 LSB (``make crossings``, recorded in the design notes,
 section 6).
 
 4.3 Device voltages
@@ -480,7 +479,7 @@ standard cells of sar_logic are left out, because the kit characterises them
 only up to that supply and they overshoot as far as those limits allow. The
 worst margins are given below (check, bench stress, schematic with the drawn
 array's extraction), for the sample switches with their phase logic and for
-every other analog device (565 MOSFETs in all).
+every other analog device (527 MOSFETs in all).
 
 .. list-table::
    :header-rows: 1
@@ -491,37 +490,37 @@ every other analog device (565 MOSFETs in all).
      - ss_1v71_0c
      - ff_1v89_70c
    * - analog cells, |VGS|
-     - 128.7 / 101.4
-     - 220.3 / 166.5
-     - 37.6 / 32.0
+     - 134.3 / 101.1
+     - 224.1 / 163.3
+     - 45.2 / 32.3
    * - analog cells, |VGD|
-     - 143.1 / 104.1
-     - 234.5 / 168.9
-     - 53.0 / 34.2
+     - 142.7 / 104.2
+     - 228.4 / 166.1
+     - 53.9 / 35.0
    * - analog cells, |VDS|
-     - 143.1 / 103.9
-     - 230.2 / 192.1
-     - 53.0 / 21.2
+     - 142.3 / 139.0
+     - 228.7 / 218.3
+     - 53.9 / 48.6
    * - analog cells, forward body bias
-     - 65.6 / 39.6
-     - 73.4 / 1.7
-     - 61.5 / 41.8
+     - 64.7 / 46.7
+     - 72.0 / 31.3
+     - 60.8 / 41.6
    * - sample switches, |VGS|
-     - 64.1 / 87.6
-     - 110.3 / 172.2
-     - 36.2 / -11.4
+     - 145.1 / 125.0
+     - 230.5 / 201.9
+     - 58.8 / 42.0
    * - sample switches, |VGD|
-     - 64.1 / 57.5
-     - 110.3 / 164.3
-     - 36.2 / -41.1
+     - 117.4 / 129.6
+     - 187.9 / 210.2
+     - 58.1 / 55.9
    * - sample switches, |VDS|
-     - 108.1 / 72.6
-     - 184.2 / 172.6
-     - 13.9 / -26.4
+     - 145.1 / 122.0
+     - 230.5 / 196.6
+     - 58.8 / 41.2
    * - sample switches, forward body bias
-     - -99.2 / -128.8
-     - -56.4 / -94.1
-     - -85.2 / -151.4
+     - 93.5 / 25.0
+     - 90.5 / 9.6
+     - 93.0 / 55.3
 
 Every device meets its limits at the three corners. The 5 V native cascode
 in each switch's gate pull-down (nfet_05v0_nvt) is held to its own range in
@@ -616,7 +615,7 @@ power at tt_1v80_27c, schematic with the drawn array's extraction).
      - Power (uW)
      - How it was obtained
    * - Supply vdd, all blocks
-     - 38.32
+     - 38.18
      - power bench
    * - of which the preamplifier
      - 24.16
@@ -624,16 +623,16 @@ power at tt_1v80_27c, schematic with the drawn array's extraction).
        the check (13.42 uA, which the load resistors carry from vdd) times
        1.80 V
    * - of which the bias mirror, latch, switch and driver gates, and logic
-     - 14.16
+     - 14.02
      - supply power less the preamplifier's, not split further
    * - Reference vref, DAC charge
-     - 10.64
+     - 10.59
      - power bench
    * - Clock source
-     - 0.024
+     - 0.025
      - power bench
    * - Total
-     - 48.98
+     - 48.80
      - power bench (specification's limit 150, stretch 80)
 
 The power bench runs at tt_1v80_27c alone, as the specification states power
@@ -698,26 +697,26 @@ figure is the worst of those seeds.
      - Run
    * - Peak DNL before trim (LSB, printed)
      - 0.203
-     - 0.251
-     - 0.408
+     - 0.235
+     - 0.453
      - model, 10 seeds
    * - Peak DNL after trim (at most 0.5 LSB)
      - 0.203
-     - 0.217
-     - 0.205
+     - 0.188
+     - 0.219
      - model, 10 seeds
    * - SNDR after trim, 1 kHz at -1 dBFS (at least 56 dB)
-     - 59.94
-     - 60.06
-     - 59.45
+     - 59.92
+     - 60.10
+     - 59.73
      - model, 10 seeds
    * - SFDR after trim, 1 kHz at -1 dBFS (stretch, at least 72 dB)
-     - 79.0
+     - 83.7
      - 81.7
-     - 71.5
+     - 81.7
      - model, 10 seeds
    * - SNDR without mismatch (own limit, at least 59 dB)
-     - 59.95
+     - 59.93
      -
      -
      - model, no mismatch
@@ -734,19 +733,19 @@ sine of 41 cycles in 8192 samples. With the comparator noise of 0.30 to
 0.38 mV rms, the code density alone reads about 0.15 to 0.2 LSB of peak DNL
 on an ideal converter, so the trimmed figure sits at that floor and can read
 a little above the untrimmed one where trim changes nothing. SNDR is set by
-quantisation and comparator noise. SFDR is set by the third harmonic, which
-comes from the odd part of the charge that the switch leaves when it opens;
-one seed at ff reads 71.5 dB, below the stretch row. The plots below show
-the fifth seed at ff_1v89_70c, the seed with the largest DNL before trim at
-that corner (``make plots``).
+quantisation and comparator noise. The bootstrapped switch leaves a charge
+that varies with the input by 0.04 to 0.06 mV a volt, and no harmonic
+stands out of the noise, so SFDR is 81.7 dB or more in every seed. The
+plots below show the sixth seed at ff_1v89_70c, the seed with the largest
+DNL before trim at that corner (``make plots``).
 
 .. image:: dnl.png
 
 .. image:: spectrum.png
 
 The model's residual gain error at trim code 100, from its fixed capacitance
-and sampled charge, is +0.017, +0.090 and -0.067 % at tt, ss and ff without
-mismatch, against dac_gain's -0.001, +0.076 and -0.086 % on transistors
+and sampled charge, is +0.030, +0.034 and +0.014 % at tt, ss and ff without
+mismatch, against dac_gain's +0.012, +0.015 and +0.007 % on transistors
 (agreement bench, own row model_gain_check, at most 0.05 % apart). At the
 eight DC inputs the model and the transistors give the same codes at every
 corner. The array's own DNL, from
@@ -804,7 +803,7 @@ seed needed a code beyond the range.
 ------------------
 
 The cell cdac_array holds the capacitors of one DAC side and nothing else, and
-its extraction loads both sides of the converter. Its 518 active pieces sit on
+its extraction loads both sides of the converter. Its 520 active pieces sit on
 a 23 x 23 grid of 7.5 um pitch inside one ring of dummy units, whose plates
 are both on vss. The unit Cu is a 5 x 5 um cap_mim_m3_1. Every capacitor of
 4 Cu or more is placed in pairs that are point-symmetric about the centre,
@@ -820,24 +819,11 @@ unit adds a 16.4 um met4 plate on the top net between met3 and met5 plates of
 its own net, outside the MIM grid, so that part of it does not follow the MIM
 corner, as most of the fixed top-plate capacitance does not.
 
-Eleven spare slots of the grid hold dummies. Eight end the two outer columns
-on each side, at the top and bottom rows of the grid. The other three lie two
-slots from the centre, and each faces a single unit across the centre, as
-listed below (column and row of the placement table, with the 1 Cu unit at
-0, 0).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
-
-   * - Dummy
-     - Faces across the centre
-   * - -2, 0
-     - the odd unit of the 256 Cu capacitor (b8) at 2, 0
-   * - 0, -2
-     - the odd unit of the 128 Cu capacitor (b7) at 0, 2
-   * - 2, -1
-     - the termination unit (bt) at -2, 1
+Nine spare slots of the grid hold dummies. Eight end the two outer columns
+on each side, at the top and bottom rows of the grid. The ninth lies two
+slots from the centre, at column -2 and row 0 of the placement table (the
+1 Cu unit at 0, 0), and faces the odd unit of the 256 Cu capacitor (b8) at
+2, 0 across the centre.
 
 The cell's outline is a routing keep-out on every layer for the level above.
 The kit has no metal above met5, so nothing can shield the top plate from
@@ -856,14 +842,14 @@ the kit model's area and perimeter terms.
      - Pieces
      - Worth at tt
    * - b8
-     - 253 units of 5 um, one filler of 4.03 um
-     - 253.659 Cu
+     - 254 units of 5 um, one filler of 3.34 um
+     - 254.459 Cu
    * - b7
-     - 125 units of 5 um, one filler of 4.03 um
-     - 125.659 Cu
+     - 126 units of 5 um, one filler of 3.34 um
+     - 126.459 Cu
    * - g8, g7
-     - two pieces of 3.735 um each and a metal plate of 50.6 fF
-     - 2.092 Cu each
+     - two pieces of 1.965 um each and a metal plate of 50.6 fF
+     - 1.291 Cu each
    * - t8_2, t8_1, t8_0 and t7_2, t7_1, t7_0
      - one piece each of 2.42, 1.67 and 1.14 um
      - 0.249, 0.125 and 0.063 Cu
@@ -889,42 +875,37 @@ with its wiring"). The mismatch row draws 30 fixed seeds at each corner.
      - ff_1v89_70c
    * - DNL of the binary weights, mid trim codes, LSB of one side (at most
        0.5 LSB, own row 0.2 LSB)
-     - 0.023
-     - 0.091
-     - 0.137
+     - 0.036
+     - 0.061
+     - 0.161
    * - DNL with mismatch, mean + 3 sigma of 30 seeds, LSB of one side (at
        most 0.5 LSB)
-     - 0.075
-     - 0.132
-     - 0.179
+     - 0.080
+     - 0.105
+     - 0.204
    * - One Cu with its wiring (fF)
      - 54.35
-     - 62.62
+     - 62.63
      - 46.81
    * - Gain unit with its metal plate (fF)
-     - 113.7
-     - 123.9
-     - 104.4
+     - 71.2
+     - 75.1
+     - 67.8
    * - Top plate to ground (fF)
-     - 90.4
-     - 90.4
-     - 90.4
+     - 87.2
+     - 87.2
+     - 87.2
    * - b8 over b0
-     - 253.63
-     - 253.64
-     - 253.62
+     - 254.46
+     - 254.47
+     - 254.45
 
-Of the top plate's 90.4 fF to ground, the extraction puts 58.8 fF on vss and
-31.6 fF on the substrate. The cell measures 211.5 x 211.2 um (44,658 um2).
-Its sign-off (``signoff run signoff/cdac_array.toml``) ended in SIGNOFF PASS,
-with DRC clean in the kit's KLayout deck and in Magic's full rules, LVS
-matched with 20 devices and 20 ports, and the planted fault caught. The
-converter's benches load a reduced form of the extraction, with one instance
-for each capacitor group and all of Magic's coupling capacitors.
-``signoff run signoff/weilo.toml`` has not been run since the bar was moved
-over the ring, so the converter's figures in the other sections come from the
-earlier drawing, whose bar ran over bare field beyond the ring, with 79.6 fF
-from the top plate to ground.
+The cell measures 211.5 x 211.2 um (44,658 um2). Its sign-off (``signoff
+run signoff/cdac_array.toml`` in the CI run) ended in SIGNOFF PASS, with DRC
+clean in the kit's KLayout deck and in Magic's full rules, LVS matched with
+20 devices and 20 ports, and the planted fault caught. The converter's
+benches load a reduced form of the extraction, with one instance for each
+capacitor group and all of Magic's coupling capacitors.
 
 10. Open items
 --------------

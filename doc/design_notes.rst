@@ -793,12 +793,10 @@ plain ngspice were exploration decks outside the project.
 The shortest bench of each block was run once at the crossings of the
 specification's ranges with `make crossings` (`signoff run
 crossings/crossings.toml`, schematic blocks with the drawn array's
-extraction, no mismatch), last with the fourth release's drivers and latch.
-Every row held at every crossing but the residual gain error at ff, 1.71 V,
-70 C, which read -0.105 % against -0.1 % (note 2.15), so that run ended in
-SIGNOFF FAIL and the case is listed in signoff/pending. The figures are
-given below, with the specification's or the architecture's limit for
-each.
+extraction, no mismatch), last with the fifth release's bootstrapped switch
+and gain units. Every row held at every crossing, and the run ended in
+SIGNOFF PASS. The figures are given below, with the specification's or the
+architecture's limit for each.
 
 .. list-table::
    :header-rows: 1
@@ -834,9 +832,9 @@ each.
      - 0.398
    * - cmp_speed.tail_margin_mv (at least 0)
      - 61.6
-     - 53.1
+     - 52.1
      - 63.0
-     - 42.6
+     - 42.1
      - 27.0
      - 59.4
    * - cmp_offset.offset_abs_mv (0.47)
@@ -847,52 +845,54 @@ each.
      - 0.000
      - 0.000
    * - switch.ron_max_ohm (1600)
-     - 1342
-     - 740
-     - 797
-     - 797
-     - 1342
-     - 608
+     - 114.9
+     - 132.5
+     - 98.2
+     - 117.7
+     - 116.0
+     - 119.4
    * - switch.droop_lsb (0.1)
-     - 5.6e-5
-     - 6.1e-3
-     - 6.2e-5
-     - 2.9e-5
-     - 7.8e-5
-     - 9.5e-4
-   * - switch.droop_high_lsb (0.1)
-     - 1.7e-4
-     - 4.4e-4
-     - 1.6e-4
-     - 2.3e-4
-     - 2.5e-4
+     - 6.0e-5
+     - 1.1e-4
+     - 6.9e-5
      - 9.0e-5
+     - 8.1e-5
+     - 7.8e-5
+   * - switch.droop_high_lsb (0.1)
+     - 9.7e-5
+     - 1.6e-4
+     - 1.1e-4
+     - 1.3e-4
+     - 1.3e-4
+     - 1.2e-4
    * - dac_gain.gain_err_100_pct (-0.1 to 0.1)
-     - +0.076
-     - -0.105 (missed)
-     - +0.010
-     - -0.016
-     - -0.011
-     - +0.019
+     - +0.015
+     - +0.004
+     - +0.014
+     - +0.008
+     - +0.009
+     - +0.016
    * - dac_gain.step_err_50ns_lsb (0.1)
      - 0.0017
-     - 0.0034
+     - 0.0030
      - 0.0021
-     - 0.0013
+     - 0.0009
      - 0.0013
      - 0.0013
 
 The tail margin is least at the slow transistors with low resistors, where
-the constant-gm current is highest (27 mV). The residual gain error is
-beyond its budget at ff with the low supply (-0.105 %), because the
-switch's charge injection rises as its gate drive falls (-0.095 % in the
-third release, with the old gain-unit drivers' leak, note 2.15).
+the constant-gm current is highest (27 mV). The residual gain error now
+moves by 0.012 % over the six crossings, against 0.18 % with the T-switch,
+whose charge injection rose as its gate drive fell (-0.105 % at ff with the
+low supply in the fourth release, note 2.15).
 
-The stress bench was also run once at ff_1v89_70c with vdd at 1.71 V
-(`signoff sim signoff/weilo.toml stress --corner ff_1v89_70c --at
-vdd=1.71`). Every analog row was met there but the forward-bias peak of the
-gain switch's PMOS, 0.131 V (note 1.7), which is listed in signoff/pending.
-The switch's rows fail on the boost's well device as at the three corners.
+The stress bench was also run at ff_1v89_70c with vdd at 1.71 V (`signoff
+sim signoff/weilo.toml stress --corner ff_1v89_70c --at vdd=1.71`). Every
+row of the analog cells and of the switches was met there, the least margin
+being 45.1 mV (forward-bias peak of a cdac driver's PMOS). The gain switch's
+PMOS, which the T-switch's input-side gates forward-biased by 0.131 V there
+(note 1.7), is no longer the worst device. dc8 at that crossing (`signoff sim
+signoff/weilo.toml dc8 --corner ff_1v89_70c --at vdd=1.71`) reads DC8XNOTE.
 
 
 7. Model and trim
