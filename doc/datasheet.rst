@@ -359,7 +359,7 @@ mismatch.
      - check, bench dc8 (every code exact)
    * - DC error at ff_1v89_70c with vdd at 1.71 V (at most 2)
      -
-     - DC8X
+     - 0
      -
      - LSB
      - sim dc8 --corner ff_1v89_70c --at vdd=1.71

@@ -892,7 +892,8 @@ row of the analog cells and of the switches was met there, the least margin
 being 45.1 mV (forward-bias peak of a cdac driver's PMOS). The gain switch's
 PMOS, which the T-switch's input-side gates forward-biased by 0.131 V there
 (note 1.7), is no longer the worst device. dc8 at that crossing (`signoff sim
-signoff/weilo.toml dc8 --corner ff_1v89_70c --at vdd=1.71`) reads DC8XNOTE.
+signoff/weilo.toml dc8 --corner ff_1v89_70c --at vdd=1.71`) reads
+every code exactly, where the fourth release read 961 for code 960.
 
 
 7. Model and trim

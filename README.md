@@ -25,7 +25,7 @@ The table below gives every figure of this release with the run that made it. `c
 |---|---|---|---|---|
 | dc8.max_error_lsb, rows dc_typical and dc_corners | at most 2 LSB | 0 / 0 / 0 (codes 64, 200, 341, 490, 533, 682, 823, 960 exact) | schematic, extracted array | check |
 | first conversion after reset, read from dc8's outputs | exact | 960 / 960 / 960 for the centre of code 960 | schematic, extracted array | check (dc8.txt of each corner) |
-| dc8.max_error_lsb at ff, 70 C, 1.71 V | at most 2 LSB | DC8_X | schematic, extracted array | sim dc8 ff_1v89_70c with --at vdd=1.71 |
+| dc8.max_error_lsb at ff, 70 C, 1.71 V | at most 2 LSB | 0 (every code exact; code 960 read 961 in the fourth release) | schematic, extracted array | sim dc8 ff_1v89_70c with --at vdd=1.71 |
 | stress.analog_*_held_margin_mv, own rows stress_analog_vgs_held, _vgd_held, _vds_held, _vbs_held | at least 0 mV | least of the four 64.7 / 72.0 / 45.2 (vbs / vbs / vgs) | schematic, extracted array | check |
 | stress.analog_*_peak_margin_mv, own rows stress_analog_vgs_peak, _vgd_peak, _vds_peak, _vbs_peak | at least 0 mV | least of the four 46.7 / 31.3 / 32.3 (vbs / vbs / vgs) | schematic, extracted array | check |
 | stress.switch_*_held_margin_mv, own rows stress_switch_vgs_held, _vgd_held, _vds_held, _vbs_held | at least 0 mV | least of the four 93.5 / 90.5 / 58.1 (vbs / vbs / vgd) | schematic, extracted array | check |
