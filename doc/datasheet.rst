@@ -128,8 +128,9 @@ A conversion takes 12 cycles of clk (5.0 us at 2.4 MHz). The cycle counter of
 sar_logic runs from 0 to 11, and each rising edge of clk ends one cycle. The
 sample switches are closed while samp is high, in cycles 0 and 1, and open at
 the rising edge that ends cycle 1. That edge is the sampling instant. The
-latch clock is cmp_clk = NOT (clk OR samp), so the comparator fires at the
-falling edge of each of cycles 2 to 11. Its decision is held by the latch's
+latch clock is cmp_clk = NOT (clk OR held), where held is a second flop that
+follows samp and is set in reset, so the comparator fires at the falling
+edge of each of cycles 2 to 11. Its decision is held by the latch's
 set-reset stage and registered at the next rising edge. The sequence of one
 conversion is given in the table below.
 
@@ -188,19 +189,19 @@ The outputs drive 10 fF each.
      - Delay
      - Unit
    * - samp falls after the rising edge that ends cycle 1 (sampling instant)
-     - 0.43
+     - 0.38
      - ns
    * - samp rises after the rising edge that ends cycle 11
-     - 0.82
+     - 0.59
      - ns
    * - cmp_clk rises after a falling edge of clk
-     - 0.31
+     - 0.30 to 0.32
      - ns
    * - valid rises after the rising edge that ends cycle 11
-     - 0.33 to 0.34
+     - 0.34
      - ns
    * - valid falls after the next rising edge
-     - 0.32 to 0.33
+     - 0.32
      - ns
    * - samp falling to valid rising (latency)
      - 4.1666
@@ -231,10 +232,10 @@ simulate.
      - Value
      - Unit
    * - Worst setup slack, slow corner (at least 0)
-     - 106.97
+     - 107.15
      - ns
    * - Worst hold slack, fast corner (at least 0)
-     - 0.099
+     - 0.090
      - ns
    * - Violations left by detailed routing (0)
      - 0
