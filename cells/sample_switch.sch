@@ -381,7 +381,7 @@ T {the boosted gate against a floating node} 1270 1005 0 0 0.25 0.25 {}
 T {Switch} 1000 1120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1250 0 0 {name=MSW
 L=0.15
-W=10
+W=14
 nf=2
 mult=1
 model=nfet_01v8
@@ -391,7 +391,7 @@ C {lab_pin.sym} 1220 1220 2 0 {name=l115 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1220 1280 2 0 {name=l116 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1180 1250 0 0 {name=l117 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1220 1250 2 0 {name=l118 sig_type=std_logic lab=vss}
-T {Ron about 120 Ohm at ss, 1.71 V, 0 C. Wide, because the gate rides about vdd above the} 1270 1230 0 0 0.25 0.25 {}
+T {Ron about 85 Ohm at ss, 1.71 V, 0 C. Wide, because the gate rides about vdd above the} 1270 1230 0 0 0.25 0.25 {}
 T {input and a full-scale step drops Ron/(1 kOhm + Ron) of itself across the switch, which} 1270 1255 0 0 0.25 0.25 {}
 T {adds to the oxide voltage at the plate end. Two fingers round a shared drain on the plate.} 1270 1280 0 0 0.25 0.25 {}
 T {Estimated wire loads} 1000 1380 0 0 0.3 0.3 {}

@@ -212,7 +212,10 @@ while their boot capacitors charge and the latch rests in its reset phase.
 The first rising edge of clk after rst_n is released starts cycle 0 of a
 whole conversion: samp rises at that edge and falls at the second, and the
 result is valid at the twelfth edge after the first. No valid pulse comes
-before it. That first conversion is exact at every corner (dc8 in the check,
+before it. rst_n must stay low for at least 100 ns after vdd is within its
+range, because the boot capacitors fill from empty to 99 % in 52 to 60 ns
+(plain ngspice of the switch at ss, tt and ff). That first conversion is
+exact at every corner (dc8 in the check,
 whose first conversion converts the centre of code 960 after 1 us of reset),
 and the dc8 bench leaves it out of its eight measured inputs.
 
@@ -295,6 +298,16 @@ The macro is specified over the conditions below.
      -
      - +1.2
      - V
+   * - Source resistance of each input
+     - 1
+     -
+     -
+     - kOhm
+   * - rst_n low after vdd is within its range
+     - 100
+     -
+     -
+     - ns
 
 Every figure below is taken at the three corners of the table that follows.
 Min and max are the extremes over the three corners and typ is the value at
@@ -536,13 +549,14 @@ corner), so no decoupling capacitor is placed on vref.
 4.4 Sample switch
 ~~~~~~~~~~~~~~~~~
 
-Each input is sampled through a 10 um nfet_01v8 of two fingers, with its
+Each input is sampled through a 14 um nfet_01v8 of two fingers, with its
 body on vss and its drain on the top plate, whose gate is bootstrapped by a
 20 x 20 um MIM capacitor. In hold the gate is pulled to vss through a 5 V
 native cascode (nfet_05v0_nvt, its gate on vdd) and a clocked NMOS,
 the capacitor's bottom plate (base) is pulled to vss, and a PMOS charges its
 top (boost) to vdd. That PMOS takes the switch's gate as its own gate, so it
-needs no clock and the capacitor is full after any length of reset. When
+needs no clock, and the capacitor is full after any reset of 100 ns or
+more. When
 samp rises the pull-downs let go, the node under the cascode is held at vdd,
 and about 1.5 ns later a kick device puts the gate of the PMOS between boost
 and the switch's gate (pgate) on base. The gate then follows boost, base is
@@ -588,7 +602,10 @@ holds boost near vdd. The figures of the switch are given below.
      - plain ngspice deck of the switch with 512 Cu
 
 The gain units start to drive about 4 ns after samp falls, once the switch
-is open. The hold droop is 0.0001 LSB for a plate at 1.10 V and 0.00015 LSB
+is open. The oxide at the plate end of the switch holds the input's step
+across the switch while the plate follows it, so its limit holds for a
+source resistance of 1 kOhm or more (section 4.1); through 300 Ohm a
+1.2 V step gives 1.98 V for 1 ns. The hold droop is 0.0001 LSB for a plate at 1.10 V and 0.00015 LSB
 for a plate at 1.70 V at ff_1v89_70c with vdd at 1.71 V (check, bench
 switch), because the gate sits at vss in hold and every input and plate is
 at least 0.48 V above it. The gate's swing couples into the input while the

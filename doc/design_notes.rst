@@ -129,6 +129,10 @@ plain ngspice were exploration decks outside the project.
    switch with 512 Cu at tt). Fix: a PMOS charger from vdd to boost, with
    its gate on the switch's gate and its well on boost. It is on whenever
    the switch is off, with no clock, and is off while boost is above vdd.
+   From empty the capacitor fills to 99 % in 52 to 60 ns, because base
+   rises with boost until the weak base pull-down of note 1.9 drains it, so
+   rst_n must stay low for at least 100 ns (review of the fifth release,
+   V3).
 
 1.9 Boost and base dragged below ground at opening
    With a 10 x 10 um capacitor, a 1 um PMOS from boost to the gate and base
@@ -180,7 +184,10 @@ plain ngspice were exploration decks outside the project.
      switch is on its source sits at vdd, and the body effect raises its
      threshold so far that it leaks 6 pA at tt and 0.12 nA at ff, 70 C (plain
      ngspice, 1.6 V across it), 0.13 mV of gate over a sampling phase.
-     Every row of the switch is met.
+     Every row of the switch is met. The larger leak of the boosted node is
+     the charger's, 77 nA at ff, 70 C with a 1.7 V input, which lowers the
+     gate by 92 mV over a sampling phase and moves the sample by -68 uV
+     (review of the fifth release).
 
    Fix: the 5 V native cascode. A native device gated by sampb instead of
    vdd let the gate node float from the fall of samp to the kick, and its
@@ -194,8 +201,12 @@ plain ngspice were exploration decks outside the project.
    reached 2.02 to 2.04 V for tens of nanoseconds at ss and tt, and with a
    4 um switch 1.99 V at ss, 1.89 V, 0 C (plain ngspice, inputs stepping
    from 0.5 to 1.7 V), and with an 8 um switch and the native cascode
-   1.954 V at ss, 1.89 V, 0 C. Fix: a 10 um switch of two fingers round a
-   drain on the plate, which keeps 1.925 V there (plain ngspice).
+   1.954 V at ss, 1.89 V, 0 C. A 10 um switch kept 1.925 V there, but the
+   design review found 1.957 V at ss, 1.89 V, 70 C on the first sample
+   after a long reset, when the open plate has drifted to its leakage level
+   of 0.18 V (finding V1). Fix: a 14 um switch of two fingers round a drain
+   on the plate, which gives 1.910 V in that case and 1.885 V from a 0.5 V
+   plate at ss, 1.89 V, 0 C (plain ngspice).
 
 1.13 A switch left half on by MPX
    The model's injection run at ff_1v89_70c read a sampled level of 1.5026 V

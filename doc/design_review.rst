@@ -457,12 +457,10 @@ are listed below.
    * - P2
      - The boot capacitor is uncharged at the first conversion after reset.
      - serious
-     - The switch is held in hold and the latch clock stopped while rst_n is
-       low, and conversions are counted from the release of reset.
-     - The logic holds samp low and cmp_clk low while rst_n is low, and
-       the first edge after release starts a whole conversion. The
-       switch's charger needs no clock, so the capacitor is full after any
-       reset (design note 1.8).
+     - The logic holds samp and cmp_clk low while rst_n is low, and the
+       first edge after release starts a whole conversion. The switch's
+       charger needs no clock, so the capacitor fills in any reset of
+       100 ns or more (design note 1.8, finding V3).
      - logic_sim and logic_reset (reset sequence and first conversion
        checked); dc8 at tt, ss and ff, whose first conversion after reset
        is exact (datasheet section 3)
@@ -484,3 +482,70 @@ are listed below.
        5.9).
      - stress bench (held and peak rows); inv_chain run once at -40, 70
        and 100 C, recorded in design note 5.9
+
+7. Review of the fifth release's switch
+---------------------------------------
+
+The bootstrapped switch departs from the plan in its charger and its
+pull-down cascode, so it was reviewed again by one reviewer who had no part
+in it. About 70 plain ngspice decks of the switch with 512 Cu on its plate
+were run, at the three corners of the limits, the skew corners sf and fs,
+supplies of 1.71 and 1.89 V and temperatures of 0 and 70 C, with inputs
+stepped during hold, at closing and while closed, short holds, runt samp
+pulses and boot capacitors that start empty. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - After a long reset the held plate drifts to its leakage level, 0.18
+       to 0.26 V, and a first sample of a 1.7 V input at ss, 1.89 V, 70 C
+       puts 1.957 V on the 10 um switch's oxide at the plate end for 1 ns.
+       In normal operation the margin there was 13 mV.
+     - minor
+     - A 14 um switch, whose lower Ron/(1 kOhm + Ron) drops less of a step
+       across it: 1.910 V in the same case (design note 1.12).
+     - stress bench at tt, ss and ff; the reviewer's deck of the case run
+       again with the 14 um switch
+   * - V2
+     - The oxide limit holds only with the 1 kOhm source of the benches. A
+       1.2 V step while closed through 300 Ohm gives 1.981 V held, and
+       through 50 Ohm 2.304 V, with MPT forward-biased by 0.159 V.
+     - minor
+     - The datasheet states a source resistance of at least 1 kOhm per
+       input as an operating condition.
+     - datasheet section 4.1
+   * - V3
+     - A boot capacitor that starts empty fills to 90 % in 31 to 36 ns and
+       to 99 % in 52 to 60 ns, because base rises with boost until the weak
+       base pull-down drains it. After a 5 ns hold a 1.7 V input samples as
+       0.783 V at ss, and the charger's junction is forward-biased by 0.204 V
+       at ff. The dc8 bench starts from an operating point with the capacitor
+       full, so it never tried this.
+     - minor
+     - The datasheet states that rst_n must stay low for at least 100 ns
+       after vdd is in range.
+     - datasheet sections 3 and 4.1
+
+Checked and found sound: every device limit at the fourteen conditions
+with the 10 um switch (least margin 13 mV, |VGD| of the switch at ss,
+1.89 V, 70 C), the native cascode at most 3.02 V against 5.5 V; the gate
+1.657 to 1.790 V above the input; holds of 2 and 5 ns and samp pulses of
+0.5 to 4 ns, after which the gate always returns to vss; a held error of
+-0.74 to -1.06 mV that varies by at most 95 uV over the input range and by
+at most 53 uV with the previous input. In the logic (read, not simulated)
+rst_n has no synchroniser, so a release inside the flops' recovery window
+can give samp one or three cycles, which still settle, or a runt pulse,
+which the switch tolerates. The charger PMOS leaks 77 nA with its gate on
+its source at ff, 70 C for a 1.7 V input, which lowers the gate by 92 mV over
+a sampling phase and moves the sample by -68 uV; no limit is touched. Not
+checked: the whole macro, the gain switches and DAC drivers, mismatch,
+layout, the supply ramp at power-up, the gate-to-body voltage, and the
+reset sequence at gate level.
+
