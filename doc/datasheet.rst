@@ -471,7 +471,7 @@ mismatch.
      - check at tt, bench power (section 5)
 
 Every figure of the blocks held at the six crossings of the specification's
-ranges, with a residual gain error of +0.004 to +0.016 % and a step error of
+ranges, with a residual gain error of -0.004 to +0.011 % and a step error of
 at most 0.0030 LSB (``make crossings``, recorded in the design notes,
 section 6).
 

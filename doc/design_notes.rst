@@ -838,15 +838,15 @@ architecture's limit for each.
      - 0.723
      - 0.516
      - 0.504
-     - 0.541
+     - 0.546
      - 0.775
      - 0.398
    * - cmp_speed.tail_margin_mv (at least 0)
      - 61.6
-     - 52.1
+     - 51.8
      - 63.0
-     - 42.1
-     - 27.0
+     - 41.9
+     - 26.8
      - 59.4
    * - cmp_offset.offset_abs_mv (0.47)
      - 0.000
@@ -856,33 +856,33 @@ architecture's limit for each.
      - 0.000
      - 0.000
    * - switch.ron_max_ohm (1600)
-     - 114.9
-     - 132.5
-     - 98.2
-     - 117.7
-     - 116.0
-     - 119.4
+     - 81.5
+     - 86.3
+     - 69.7
+     - 83.4
+     - 82.4
+     - 78.4
    * - switch.droop_lsb (0.1)
      - 6.0e-5
      - 1.1e-4
      - 6.9e-5
-     - 9.0e-5
+     - 9.7e-5
      - 8.1e-5
-     - 7.8e-5
+     - 8.4e-5
    * - switch.droop_high_lsb (0.1)
      - 9.7e-5
-     - 1.6e-4
+     - 1.7e-4
      - 1.1e-4
-     - 1.3e-4
+     - 1.4e-4
      - 1.3e-4
      - 1.2e-4
    * - dac_gain.gain_err_100_pct (-0.1 to 0.1)
-     - +0.015
-     - +0.004
-     - +0.014
+     - +0.010
+     - -0.004
      - +0.008
-     - +0.009
-     - +0.016
+     - +0.001
+     - +0.002
+     - +0.011
    * - dac_gain.step_err_50ns_lsb (0.1)
      - 0.0017
      - 0.0030
@@ -893,14 +893,14 @@ architecture's limit for each.
 
 The tail margin is least at the slow transistors with low resistors, where
 the constant-gm current is highest (27 mV). The residual gain error now
-moves by 0.012 % over the six crossings, against 0.18 % with the T-switch,
+moves by 0.015 % over the six crossings, against 0.18 % with the T-switch,
 whose charge injection rose as its gate drive fell (-0.105 % at ff with the
 low supply in the fourth release, note 2.15).
 
 The stress bench was also run at ff_1v89_70c with vdd at 1.71 V (`signoff
 sim signoff/weilo.toml stress --corner ff_1v89_70c --at vdd=1.71`). Every
 row of the analog cells and of the switches was met there, the least margin
-being 45.1 mV (forward-bias peak of a cdac driver's PMOS). The gain switch's
+being 45.3 mV (forward-bias peak of a cdac driver's PMOS). The gain switch's
 PMOS, which the T-switch's input-side gates forward-biased by 0.131 V there
 (note 1.7), is no longer the worst device. dc8 at that crossing (`signoff sim
 signoff/weilo.toml dc8 --corner ff_1v89_70c --at vdd=1.71`) reads

@@ -49,7 +49,7 @@ The table below gives every figure of this release with the run that made it. `c
 | dac_gain.gain_err_000_pct and gain_err_111_pct, printed | none | -0.108 and +0.115 / -0.107 and +0.122 / -0.110 and +0.106 | schematic, extracted array | check |
 | dac_gain.step_err_50ns_lsb, printed | none (budget 0.1 LSB) | 0.0017 / 0.0017 / 0.0004 | schematic, extracted array | check |
 | dac_gain.cfixed_ff, printed (fixed top-plate capacitance a side) | none | 133.2 / 139.9 / 128.0 | schematic, extracted array | check |
-| dac_gain.gain_err_100_pct and step_err_50ns_lsb at ff, 70 C, 1.71 V | own row -0.1 to 0.1 %, budget 0.1 LSB | +0.004 and 0.0030 | schematic, extracted array | make crossings (ff_1v71_70c) |
+| dac_gain.gain_err_100_pct and step_err_50ns_lsb at ff, 70 C, 1.71 V | own row -0.1 to 0.1 %, budget 0.1 LSB | -0.004 and 0.0030 | schematic, extracted array | make crossings (ff_1v71_70c) |
 | dac_gain.c256_over_c1, printed | none (254.46 from the sizes) | 254.46 at tt | schematic, extracted array | check |
 | logic_sim.failures, row logic_bench | 0 | 0 (every code from 0 to 1023 found in order, every trim output checked at all 64 trim codes, the reset sequence and the first conversion after each release checked) | RTL | check |
 | logic_reset.unknown_outputs, row logic_reset | 0 | 0 (45 output bits; samp and cmp_clk low through reset) | RTL | check |
