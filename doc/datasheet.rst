@@ -195,7 +195,7 @@ The outputs drive 10 fF each.
      - 0.59
      - ns
    * - cmp_clk rises after a falling edge of clk
-     - 0.30 to 0.32
+     - 0.31 to 0.32
      - ns
    * - valid rises after the rising edge that ends cycle 11
      - 0.34
@@ -426,40 +426,40 @@ mismatch.
      - uA
      - check, bench startup
    * - Sample switch on-resistance, 0.5 to 1.7 V (at most 1600 at ss)
-     - 105.8
-     - 105.8
-     - 120.8
+     - 75.0
+     - 75.0
+     - 81.5
      - Ohm
      - check at ss, bench switch; sim switch at tt and ff
    * - Hold droop, plate at 1.10 V, input 1.70 V, 4 us, ff_1v89_70c at
        1.71 V (at most 0.1)
      -
      -
-     - 0.000105
+     - 0.000114
      - LSB
      - check, bench switch
    * - Hold droop, plate at 1.70 V, one conversion, ff_1v89_70c at 1.71 V
        (at most 0.1)
      -
      -
-     - 0.000156
+     - 0.000165
      - LSB
      - check, bench switch
    * - Residual gain error at trim code 100 (-0.1 to 0.1)
-     - +0.007
-     - +0.012
-     - +0.015
+     - +0.001
+     - +0.005
+     - +0.010
      - %
      - check, bench dac_gain
    * - Residual gain error at trim codes 000 and 111
-     - -0.110
-     - -0.108, +0.115
-     - +0.122
+     - -0.117
+     - -0.115, +0.108
+     - +0.117
      - %
      - check, bench dac_gain
    * - DAC step error 50 ns after an 896 LSB step
-     - 0.0004
-     - 0.0017
+     - 0.0009
+     - 0.0013
      - 0.0017
      - LSB
      - check, bench dac_gain
@@ -505,36 +505,36 @@ every other analog device (527 MOSFETs in all).
      - ff_1v89_70c
    * - analog cells, |VGS|
      - 134.3 / 101.1
-     - 224.1 / 163.3
-     - 45.2 / 32.3
+     - 224.1 / 159.7
+     - 45.2 / 31.7
    * - analog cells, |VGD|
-     - 142.7 / 104.2
-     - 228.4 / 166.1
-     - 53.9 / 35.0
+     - 142.7 / 104.0
+     - 229.5 / 162.9
+     - 53.9 / 34.2
    * - analog cells, |VDS|
-     - 142.3 / 139.0
-     - 228.7 / 218.3
+     - 142.3 / 137.9
+     - 228.9 / 223.9
      - 53.9 / 48.6
    * - analog cells, forward body bias
-     - 64.7 / 46.7
-     - 72.0 / 31.3
+     - 64.5 / 41.9
+     - 71.9 / 35.3
      - 60.8 / 41.6
    * - sample switches, |VGS|
-     - 145.1 / 125.0
-     - 230.5 / 201.9
-     - 58.8 / 42.0
+     - 144.6 / 125.0
+     - 230.2 / 202.0
+     - 58.3 / 42.7
    * - sample switches, |VGD|
-     - 117.4 / 129.6
-     - 187.9 / 210.2
-     - 58.1 / 55.9
+     - 144.5 / 129.7
+     - 219.8 / 210.2
+     - 58.1 / 56.4
    * - sample switches, |VDS|
-     - 145.1 / 122.0
-     - 230.5 / 196.6
-     - 58.8 / 41.2
+     - 144.6 / 122.0
+     - 230.2 / 196.6
+     - 58.3 / 41.9
    * - sample switches, forward body bias
-     - 93.5 / 25.0
-     - 90.5 / 9.6
-     - 93.0 / 55.3
+     - 92.9 / 25.0
+     - 90.2 / 9.6
+     - 92.4 / 53.0
 
 Every device meets its limits at the three corners. The 5 V native cascode
 in each switch's gate pull-down (nfet_05v0_nvt) is held to its own range in
@@ -577,44 +577,45 @@ holds boost near vdd. The figures of the switch are given below.
      - Unit
      - Run
    * - On-resistance, 0.5 to 1.7 V, worst (at most 1600 at ss)
-     - 146.5
-     - 132.8
-     - 132.5
+     - 81.5
+     - 75.0
+     - 79.3
      - Ohm
      - check at ss, bench switch; sim switch at tt and ff
    * - Gate above the input while closed, inputs of 0.5 to 1.7 V
      - 1.65 to 1.67
-     - 1.72 to 1.75
-     - 1.70 to 1.81
+     - 1.72 to 1.76
+     - 1.70 to 1.83
      - V
      - plain ngspice deck of the switch with 512 Cu
    * - Gate within 0.3 V of the input after samp falls through half of vdd
-     - 0.80 to 0.95
-     -
-     - 0.48 to 0.65
+     - 0.70 to 0.80
+     - 0.59 to 0.70
+     - 0.51 to 0.70
      - ns
      - plain ngspice deck of the switch with 512 Cu
    * - Base released after samp falls through half of vdd
      - 3.25
-     -
-     - 2.00
+     - 2.48 to 2.50
+     - 2.00 to 2.04
      - ns
      - plain ngspice deck of the switch with 512 Cu
 
 The gain units start to drive about 4 ns after samp falls, once the switch
 is open. The oxide at the plate end of the switch holds the input's step
 across the switch while the plate follows it, so its limit holds for a
-source resistance of 1 kOhm or more (section 4.1); through 300 Ohm a
-1.2 V step gives 1.98 V for 1 ns. The hold droop is 0.0001 LSB for a plate at 1.10 V and 0.00015 LSB
-for a plate at 1.70 V at ff_1v89_70c with vdd at 1.71 V (check, bench
-switch), because the gate sits at vss in hold and every input and plate is
-at least 0.48 V above it. The gate's swing couples into the input while the
-switch closes and opens. The charge left on the top plate is 0.6 to 1.0 mV
-below the input and varies with it by 0.04 to 0.06 mV a volt (plain ngspice
-at ss_1v71_0c, tt_1v80_27c and ff_1v89_70c, five inputs of 0.5 to 1.7 V),
-against about 3 mV a volt for the T-switch of
-the fourth release, so the fixed top-plate capacitance that the gain units
-cancel fell from about 220 to about 130 fF a side (dac_gain, cfixed_ff).
+source resistance of 1 kOhm or more (section 4.1). Through 300 Ohm a 1.2 V
+step gave 1.98 V for 1 ns with a 10 um switch (design review, V2). The hold
+droop is 0.00011 LSB for a plate at 1.10 V and 0.00017 LSB for a plate at
+1.70 V at ff_1v89_70c with vdd at 1.71 V (check, bench switch), because the
+gate sits at vss in hold and every input and plate is at least 0.48 V above
+it. The gate's swing couples into the input while the switch closes and
+opens. The charge left on the top plate is 1.0 to 1.5 mV below the input
+and moves with it by at most 0.06 mV over 0.5 to 1.7 V (plain ngspice at
+ss_1v71_0c, tt_1v80_27c and ff_1v89_70c, five inputs), against about 3 mV a
+volt for the T-switch of the fourth release, so the fixed top-plate
+capacitance that the gain units cancel fell from about 220 to 130 to 142 fF
+a side (dac_gain, cfixed_ff).
 
 5. Power
 --------
@@ -633,7 +634,7 @@ power at tt_1v80_27c, schematic with the drawn array's extraction).
      - Power (uW)
      - How it was obtained
    * - Supply vdd, all blocks
-     - 38.18
+     - 38.19
      - power bench
    * - of which the preamplifier
      - 24.16
@@ -641,13 +642,13 @@ power at tt_1v80_27c, schematic with the drawn array's extraction).
        the check (13.42 uA, which the load resistors carry from vdd) times
        1.80 V
    * - of which the bias mirror, latch, switch and driver gates, and logic
-     - 14.02
+     - 14.03
      - supply power less the preamplifier's, not split further
    * - Reference vref, DAC charge
      - 10.59
      - power bench
    * - Clock source
-     - 0.025
+     - 0.026
      - power bench
    * - Total
      - 48.80
@@ -714,24 +715,24 @@ figure is the worst of those seeds.
      - ff_1v89_70c
      - Run
    * - Peak DNL before trim (LSB, printed)
-     - 0.203
-     - 0.235
-     - 0.453
+     - 0.219
+     - 0.250
+     - 0.469
      - model, 10 seeds
    * - Peak DNL after trim (at most 0.5 LSB)
-     - 0.203
+     - 0.218
      - 0.188
-     - 0.219
+     - 0.218
      - model, 10 seeds
    * - SNDR after trim, 1 kHz at -1 dBFS (at least 56 dB)
      - 59.92
-     - 60.10
-     - 59.73
+     - 60.07
+     - 59.70
      - model, 10 seeds
    * - SFDR after trim, 1 kHz at -1 dBFS (stretch, at least 72 dB)
-     - 83.7
-     - 81.7
-     - 81.7
+     - 83.4
+     - 82.8
+     - 81.3
      - model, 10 seeds
    * - SNDR without mismatch (own limit, at least 59 dB)
      - 59.93
@@ -752,8 +753,8 @@ sine of 41 cycles in 8192 samples. With the comparator noise of 0.30 to
 on an ideal converter, so the trimmed figure sits at that floor and can read
 a little above the untrimmed one where trim changes nothing. SNDR is set by
 quantisation and comparator noise. The bootstrapped switch leaves a charge
-that varies with the input by 0.04 to 0.06 mV a volt, and no harmonic
-stands out of the noise, so SFDR is 81.7 dB or more in every seed. The
+that moves with the input by at most 0.06 mV over its range, and no harmonic
+stands out of the noise, so SFDR is 81.3 dB or more in every seed. The
 plots below show the sixth seed at ff_1v89_70c, the seed with the largest
 DNL before trim at that corner (``make plots``).
 
@@ -762,8 +763,8 @@ DNL before trim at that corner (``make plots``).
 .. image:: spectrum.png
 
 The model's residual gain error at trim code 100, from its fixed capacitance
-and sampled charge, is +0.030, +0.034 and +0.014 % at tt, ss and ff without
-mismatch, against dac_gain's +0.012, +0.015 and +0.007 % on transistors
+and sampled charge, is +0.022, +0.028 and +0.003 % at tt, ss and ff without
+mismatch, against dac_gain's +0.005, +0.010 and +0.001 % on transistors
 (agreement bench, own row model_gain_check, at most 0.05 % apart). At the
 eight DC inputs the model and the transistors give the same codes at every
 corner. The array's own DNL, from
@@ -937,7 +938,7 @@ of ``make check`` ends in SIGNOFF OPEN. The following limitations are known.
   each trial. It leaves out the latch's kickback, the DAC's settling and the
   switch's hold droop, which the transistor benches cover, and it is compared
   with the transistors at the eight DC inputs only.
-- The gain units cancel the fixed top-plate capacitance, about 130 fF a
+- The gain units cancel the fixed top-plate capacitance, 130 to 142 fF a
   side, at trim code 100. At trim codes 000 and 111 the residual goes just
   beyond 0.1 %, as the architecture expects.
 - The preamplifier contributes 0.29 to 0.36 mV rms of the comparator noise,

@@ -231,7 +231,8 @@ plain ngspice were exploration decks outside the project.
    unit 0.801 Cu smaller (1.291 Cu, two MIM pieces of 1.965 um and the
    metal plate), the fillers of the 256 Cu and 128 Cu capacitors lengthened,
    and the array drawn and signed off again. dac_gain then reads +0.014,
-   +0.017 and +0.010 %. The residual now moves by 0.008 % between the
+   +0.017 and +0.010 % with the 8 um switch, and +0.005, +0.010 and +0.001 %
+   with the final 14 um switch (CI run of `make check`). The residual now moves by 0.008 % between the
    corners, against 0.18 % with the T-switch, because the fixed capacitance
    that is left scales with the array.
 

@@ -26,13 +26,13 @@ The table below gives every figure of this release with the run that made it. `c
 | dc8.max_error_lsb, rows dc_typical and dc_corners | at most 2 LSB | 0 / 0 / 0 (codes 64, 200, 341, 490, 533, 682, 823, 960 exact) | schematic, extracted array | check |
 | first conversion after reset, read from dc8's outputs | exact | 960 / 960 / 960 for the centre of code 960 | schematic, extracted array | check (dc8.txt of each corner) |
 | dc8.max_error_lsb at ff, 70 C, 1.71 V | at most 2 LSB | 0 (every code exact; code 960 read 961 in the fourth release) | schematic, extracted array | sim dc8 ff_1v89_70c with --at vdd=1.71 |
-| stress.analog_*_held_margin_mv, own rows stress_analog_vgs_held, _vgd_held, _vds_held, _vbs_held | at least 0 mV | least of the four 64.7 / 72.0 / 45.2 (vbs / vbs / vgs) | schematic, extracted array | check |
-| stress.analog_*_peak_margin_mv, own rows stress_analog_vgs_peak, _vgd_peak, _vds_peak, _vbs_peak | at least 0 mV | least of the four 46.7 / 31.3 / 32.3 (vbs / vbs / vgs) | schematic, extracted array | check |
-| stress.switch_*_held_margin_mv, own rows stress_switch_vgs_held, _vgd_held, _vds_held, _vbs_held | at least 0 mV | least of the four 93.5 / 90.5 / 58.1 (vbs / vbs / vgd) | schematic, extracted array | check |
-| stress.switch_*_peak_margin_mv, own rows stress_switch_vgs_peak, _vgd_peak, _vds_peak, _vbs_peak | at least 0 mV | least of the four 25.0 / 9.6 / 41.2 (vbs / vbs / vds) | schematic, extracted array | check |
+| stress.analog_*_held_margin_mv, own rows stress_analog_vgs_held, _vgd_held, _vds_held, _vbs_held | at least 0 mV | least of the four 64.5 / 71.9 / 45.2 (vbs / vbs / vgs) | schematic, extracted array | check |
+| stress.analog_*_peak_margin_mv, own rows stress_analog_vgs_peak, _vgd_peak, _vds_peak, _vbs_peak | at least 0 mV | least of the four 41.9 / 35.3 / 31.7 (vbs / vbs / vgs) | schematic, extracted array | check |
+| stress.switch_*_held_margin_mv, own rows stress_switch_vgs_held, _vgd_held, _vds_held, _vbs_held | at least 0 mV | least of the four 92.9 / 90.2 / 58.1 (vbs / vbs / vgd) | schematic, extracted array | check |
+| stress.switch_*_peak_margin_mv, own rows stress_switch_vgs_peak, _vgd_peak, _vds_peak, _vbs_peak | at least 0 mV | least of the four 25.0 / 9.6 / 41.9 (vbs / vbs / vds) | schematic, extracted array | check |
 | stress.*_devices_over, devices over any limit, held and peak | none | 0 / 0 / 0 | schematic, extracted array | check |
 | stress.code_high and code_low, the judged conversions | within 2 LSB of 1023 and 0 | 1022 / 1022 / 1023 and 0 at every corner (+511 LSB sits on the transition from 1022 to 1023) | schematic, extracted array | check |
-| power.total_uw, rows power and power_stretch | at most 150 uW (stretch 80) | 48.80 at tt (supply 38.18, reference 10.59, clock 0.03) | schematic, extracted array | check |
+| power.total_uw, rows power and power_stretch | at most 150 uW (stretch 80) | 48.80 at tt (supply 38.19, reference 10.59, clock 0.03) | schematic, extracted array | check |
 | startup.settle_us, row bias_startup | at most 10 us | 0.37 / 0.53 / 0.28 | schematic, comparator alone | check |
 | startup.tail_op_ua, band of the startup bench | 6.7 to 26.8 uA | 13.42 / 11.45 / 16.76 | schematic, comparator alone | check |
 | cmp_noise.noise_mv, row comparator_noise (estimate) | at most 0.5 mV rms | 0.330 / 0.302 / 0.371 | schematic, extracted array | check |
@@ -42,13 +42,13 @@ The table below gives every figure of this release with the run that made it. `c
 | cmp_speed.tail_margin_mv, own row tail_margin | at least 0 mV | 61.6 at ss | schematic, extracted array | check |
 | cmp_offset.offset_abs_mv, own row comparator_offset (no mismatch) | at most 0.47 mV | 0.000 / 0.000 / 0.000 | schematic, comparator alone | check |
 | cmp_offset.offset_mv, own row comparator_offset_spread (sigma of 30 fixed seeds, printed) | none | 8.45 / 8.45 / 8.46 | schematic, comparator alone | check |
-| switch.ron_max_ohm, own row switch_ron | at most 1600 Ohm | 114.9 at ss | schematic, switch alone with kit MIM loads | check |
-| switch.droop_lsb, own row switch_droop | at most 0.1 LSB | 0.000105 at ff, 1.71 V | schematic, switch alone with kit MIM loads | check |
-| switch.droop_high_lsb, own row switch_droop_high | at most 0.1 LSB | 0.000156 at ff, 1.71 V | schematic, switch alone with kit MIM loads | check |
-| dac_gain.gain_err_100_pct, own row dac_residual_gain | -0.1 to 0.1 % | +0.012 / +0.015 / +0.007 | schematic, extracted array | check |
-| dac_gain.gain_err_000_pct and gain_err_111_pct, printed | none | -0.108 and +0.115 / -0.107 and +0.122 / -0.110 and +0.106 | schematic, extracted array | check |
-| dac_gain.step_err_50ns_lsb, printed | none (budget 0.1 LSB) | 0.0017 / 0.0017 / 0.0004 | schematic, extracted array | check |
-| dac_gain.cfixed_ff, printed (fixed top-plate capacitance a side) | none | 133.2 / 139.9 / 128.0 | schematic, extracted array | check |
+| switch.ron_max_ohm, own row switch_ron | at most 1600 Ohm | 81.5 at ss | schematic, switch alone with kit MIM loads | check |
+| switch.droop_lsb, own row switch_droop | at most 0.1 LSB | 0.000114 at ff, 1.71 V | schematic, switch alone with kit MIM loads | check |
+| switch.droop_high_lsb, own row switch_droop_high | at most 0.1 LSB | 0.000165 at ff, 1.71 V | schematic, switch alone with kit MIM loads | check |
+| dac_gain.gain_err_100_pct, own row dac_residual_gain | -0.1 to 0.1 % | +0.005 / +0.010 / +0.001 | schematic, extracted array | check |
+| dac_gain.gain_err_000_pct and gain_err_111_pct, printed | none | -0.115 and +0.108 / -0.113 and +0.117 / -0.117 and +0.100 | schematic, extracted array | check |
+| dac_gain.step_err_50ns_lsb, printed | none (budget 0.1 LSB) | 0.0013 / 0.0017 / 0.0009 | schematic, extracted array | check |
+| dac_gain.cfixed_ff, printed (fixed top-plate capacitance a side) | none | 135.3 / 142.0 / 129.9 | schematic, extracted array | check |
 | dac_gain.gain_err_100_pct and step_err_50ns_lsb at ff, 70 C, 1.71 V | own row -0.1 to 0.1 %, budget 0.1 LSB | -0.004 and 0.0030 | schematic, extracted array | make crossings (ff_1v71_70c) |
 | dac_gain.c256_over_c1, printed | none (254.46 from the sizes) | 254.46 at tt | schematic, extracted array | check |
 | logic_sim.failures, row logic_bench | 0 | 0 (every code from 0 to 1023 found in order, every trim output checked at all 64 trim codes, the reset sequence and the first conversion after each release checked) | RTL | check |
@@ -56,13 +56,13 @@ The table below gives every figure of this release with the run that made it. `c
 | logic_flow.setup_slack_ns, row logic_setup_slack | at least 0 ns | 107.15 (slow corner) | routed logic, stock flow | check |
 | logic_flow.hold_slack_ns, row logic_hold_slack | at least 0 ns | 0.090 (fast corner) | routed logic, stock flow | check |
 | logic_flow.route_violations, row logic_route | 0 | 0 | routed logic, stock flow | check |
-| model.dnl_untrimmed_lsb, row dnl_untrimmed (printed), worst of 10 seeds | none | 0.203 / 0.235 / 0.453 | model | check |
-| model.dnl_trimmed_lsb, row dnl_trimmed, worst of 10 seeds | at most 0.5 LSB | 0.203 / 0.188 / 0.219 | model | check |
-| model.sndr_db, row sndr_trimmed, worst of 10 seeds | at least 56 dB | 59.92 / 60.10 / 59.73 | model | check |
-| model.sfdr_db, row sfdr_stretch (stretch), worst of 10 seeds | at least 72 dB | 83.7 / 81.7 / 81.7 (every seed above 72) | model | check |
+| model.dnl_untrimmed_lsb, row dnl_untrimmed (printed), worst of 10 seeds | none | 0.219 / 0.250 / 0.469 | model | check |
+| model.dnl_trimmed_lsb, row dnl_trimmed, worst of 10 seeds | at most 0.5 LSB | 0.218 / 0.188 / 0.218 | model | check |
+| model.sndr_db, row sndr_trimmed, worst of 10 seeds | at least 56 dB | 59.92 / 60.07 / 59.70 | model | check |
+| model.sfdr_db, row sfdr_stretch (stretch), worst of 10 seeds | at least 72 dB | 83.4 / 82.8 / 81.3 (every seed above 72) | model | check |
 | model.sndr_db without mismatch, own row sndr_nominal | at least 59 dB | 59.93 at tt | model | check |
 | agreement.max_code_diff_lsb, row agreement | at most 1 LSB | 0 / 0 / 0 (all eight codes equal) | model and transistors, extracted array | check |
-| agreement.gain_err_diff_pct, own row model_gain_check | -0.05 to 0.05 % | +0.019 / +0.018 / +0.007 (model +0.030 / +0.034 / +0.014 against dac_gain +0.012 / +0.015 / +0.007) | model and transistors, extracted array | check |
+| agreement.gain_err_diff_pct, own row model_gain_check | -0.05 to 0.05 % | +0.016 / +0.019 / +0.002 (model +0.022 / +0.028 / +0.003 against dac_gain +0.005 / +0.010 / +0.001) | model and transistors, extracted array | check |
 
 The stress bench judges 469 analog MOSFETs outside the sample switches and the 58 of the two switches with their phase logic, over the last two of three conversions from reset (+511 and -512 LSB), for |VGS|, |VGD|, |VDS| and forward body bias. A level held for 1 ns is held to 1.95 V (forward bias 0.3 V for an NMOS, 0.1 V for a PMOS) and a peak to what five kit inv_2 at fanout four reach at ff with a 1.95 V supply (2.012 V for |VGS| and |VGD|, 1.997 V for |VDS|, design note 5.9). The 5 V native cascode of each switch's gate pull-down is held to its own range, 5.5 V on every terminal pair and 0.3 V of forward bias. The sar_logic standard cells are left out, because the kit characterises them only up to that supply. Each row prints its worst device and instant in the run folder's stress_report.txt. The review of the fourth release counted 4, 10 and 4 devices over a held limit at tt, ss and ff, all in its T-switch, and the same bench 98, 53 and 146 on the third release (design note 5.8).
 
@@ -102,13 +102,13 @@ The commands below cover normal use.
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges (not in CI, recorded in `doc/design_notes.rst`, section 6) |
 | `make check` | builds everything from source, runs the Python tests, `signoff run signoff/cdac_array.toml` and `signoff run signoff/weilo.toml` whole, and prints `signoff/pending` |
 
-`make check` is the test command that CI (`.ci/run`) calls. From a fresh clone with an empty HOME it took 15.3 minutes on 8 cores, with at most 8.9 GB of memory in use, and 47.4 minutes on 2 cores (`.ci/run` under `taskset -c 0,1` on a fresh clone), with at most 5.3 GB (section 5). A second run on 8 cores, on the commit that added these figures to the README, took 19.0 minutes with every figure the same. The array's sign-off ended in SIGNOFF PASS and the converter's in SIGNOFF OPEN, with only the rows of `signoff/pending` open, and the three planted faults of the converter and the one of the array were caught. `make logic-sim`, `make logic-reset` and `make logic-flow` run the logic's benches alone.
+`make check` is the test command that CI (`.ci/run`) calls. From a fresh clone with an empty HOME and a read-only copy of the shared folder beside it, it took 15.7 minutes on 8 cores on commit 916508f, whose sources are those of this release, with at most 8.9 GB of memory in use and at most 1.30 GB in one ngspice process. Under `taskset -c 0,1` it took 47.8 minutes on 2 cores (commit 83de1f9, whose switch was 10 um wide and whose other sources are those of this release, with other runs of this session on the remaining six cores), against 47.4 minutes for the fourth release. The array's sign-off and the converter's both ended in SIGNOFF PASS, with the three planted faults of the converter and the one of the array caught. `make logic-sim`, `make logic-reset` and `make logic-flow` run the logic's benches alone.
 
 ## 5. Run time of the top-level transients
 
-The dc8 transient simulates the whole macro for 46 us on one thread: 1,242 MOSFETs of synthesised logic and 565 analog MOSFETs, 408 of them in the 36 DAC drivers and 100 in the two sample switches, with the drawn array's extraction on both sides. The dc8, power and stress decks, and the agreement bench's copy of dc8, set `option klu` and `option bypass=1` in their control blocks. They are not [spice] options, because every bench shares those and KLU breaks .noise. On the whole dc8 at ss_1v71_0c and ff_1v89_70c the two options left every code equal and moved the residues at the decision instants by at most 0.0013 LSB, and one driver a bit with them made the transient about three times faster (design note 5.7). A top-level transient now holds about 1.25 GB, against 1.7 GB.
+The dc8 transient simulates the whole macro for 46.5 us on one thread: the 118 standard cells of the synthesised logic and 527 analog MOSFETs, 412 of them in the 36 DAC drivers and 58 in the two sample switches, with the drawn array's extraction on both sides. The dc8, power and stress decks, and the agreement bench's copy of dc8, set `option klu` and `option bypass=1` in their control blocks. They are not [spice] options, because every bench shares those and KLU breaks .noise. On the whole dc8 at ss_1v71_0c and ff_1v89_70c the two options left every code equal and moved the residues at the decision instants by at most 0.0013 LSB in the fourth release, and one driver a bit with them made the transient about three times faster (design note 5.7). A top-level transient holds about 1.3 GB.
 
-In the CI run of section 4 on 8 cores, dc8 took 9.5, 9.4 and 8.7 minutes at tt, ss and ff, power 3.9 minutes, the agreement runs 10.5 to 11.0 minutes each after their model and dac_gain runs, and stress 3.0 minutes a corner, side by side with the other runs, against 23.4 to 25.0 minutes for dc8 in the third release. The whole check took 15.3 minutes, within the 30 minutes that CI aims at. On 2 cores the transients run two at a time: dc8 took 8.1 to 8.4 minutes a corner, the agreement runs 9.5 to 10.3 minutes and stress 2.2 minutes a corner, and the whole check 47.4 minutes, well inside CI's 120 minutes (101 minutes for the third release). Both runs were made on commit 10bc163, whose circuits, benches and configuration are those of this release. The dc8, power and agreement benches keep their time limit of 60 minutes, and stress has 15.
+In the CI run of section 4 on 8 cores, dc8 took 10.1, 9.9 and 9.5 minutes at tt, ss and ff, power 4.7 minutes, the agreement runs 10.1 to 10.6 minutes each after their model and dac_gain runs, and stress 2.9 to 3.1 minutes a corner, side by side with the other runs. On 2 cores the transients run two at a time: dc8 took 7.3 to 8.2 minutes a corner, the agreement runs 8.0 to 9.1 minutes and stress 2.7 to 3.5 minutes a corner, and the whole check 47.8 minutes, well inside CI's 120 minutes. A machine half as fast would take about 96 minutes. The dc8, power and agreement benches keep their time limit of 60 minutes, and stress has 15.
 
 ## 6. Drawn capacitor array
 
@@ -170,13 +170,13 @@ The model bench prints the DNL of a ramp of 64 points a code before and after tr
 
 The production trim (`python/weilo/trim.py`) sees only codes. A ramp is converted at the mid trim codes, and the error at each transition where the 256 Cu and 128 Cu capacitors switch (codes 255 to 256, 511 to 512 and 767 to 768) is read from the cumulative code histogram as the step between lines fitted on either side. One step of either trim moves a transition by 0.125 LSB (the 128 Cu trim moves code 512 the other way), so the procedure predicts the three errors at all 64 code pairs and picks the pair with the smallest worst error. A code beyond the range is replaced by the nearest end code, and the procedure says so.
 
-The planted fault preamp_tail_slip narrows the preamplifier's tail device from 60 to 6 um. The model bench then reads a comparator noise of 0.86 mV and an SNDR of 56.8 dB at tt_1v80_27c without mismatch (56.823 dB in the faults check of the CI run of section 4; 0.91 mV and 56.5 dB in the third release, before the latch's gate capacitors and the finger-width binning), which fails the own row sndr_nominal (59 dB, the SNDR that quantisation and the specification's 0.5 mV noise limit allow). The fault reruns that one run rather than the 30 mismatch runs of the locked rows.
+The planted fault preamp_tail_slip narrows the preamplifier's tail device from 60 to 6 um. The model bench then reads a comparator noise of 0.86 mV and an SNDR of 56.8 dB at tt_1v80_27c without mismatch (56.807 dB in the faults check of the CI run of section 4; 0.91 mV and 56.5 dB in the third release, before the latch's gate capacitors and the finger-width binning), which fails the own row sndr_nominal (59 dB, the SNDR that quantisation and the specification's 0.5 mV noise limit allow). The fault reruns that one run rather than the 30 mismatch runs of the locked rows.
 
 ![DNL before and after trim](doc/dnl.png)
 
 ![spectrum](doc/spectrum.png)
 
-The plots are from the sixth mismatch sample at ff_1v89_70c in the model bench's run of the check (section 4), the seed with the largest DNL before trim at that corner, drawn by `make plots` (`doc/plots.py`, with POWER_RUN and MODEL_RUN set to that run's folders). With the bootstrapped switch no harmonic stands out of the noise, and the SFDR is 81.7 dB or more in every seed at every corner. The T-switch of the fourth release left a third harmonic that held it to 71.5 dB in one seed at ff.
+The plots are from the sixth mismatch sample at ff_1v89_70c in the model bench's run of the check (section 4), the seed with the largest DNL before trim at that corner, drawn by `make plots` (`doc/plots.py`, with POWER_RUN and MODEL_RUN set to that run's folders). With the bootstrapped switch no harmonic stands out of the noise, and the SFDR is 81.3 dB or more in every seed at every corner. The T-switch of the fourth release left a third harmonic that held it to 71.5 dB in one seed at ff.
 
 ## 8. Logic
 
@@ -214,7 +214,7 @@ The stress bench judges the last two of three conversions from reset, not the re
 
 The model takes the comparator as an offset and a Gaussian noise drawn at each trial. It leaves out the latch's kickback onto the top plates, the DAC's settling and the switch's hold droop, which the transistor benches cover (dc8, dac_gain, switch), and the agreement bench compares the two at the eight DC inputs only. The model bench runs the comparator's decks in the same run as the arrays, so one seed draws both, but each deck draws its own devices, and the comparator of the noise deck is not the one of the offset deck. The noise deck sets the charge of the switches' boot capacitors in its operating point through 1 Gohm, because an operating point cannot know it (design note 5.11).
 
-The fixed top-plate capacitance, 128 to 140 fF a side (dac_gain.cfixed_ff), is now within its 150 fF budget, and the gain units cancel it within 0.015 % at trim code 100 at every corner. The residual goes just beyond 0.1 % at trim codes 000 and 111 (-0.110 to +0.122 %), as the design review's DR15 expects. The agreement bench was run once at tt_1v80_27c with both trim codes at 001 and at 110 in the third release (design note 7.6).
+The fixed top-plate capacitance, 130 to 142 fF a side (dac_gain.cfixed_ff), is now within its 150 fF budget, and the gain units cancel it within 0.010 % at trim code 100 at every corner. The residual goes just beyond 0.1 % at trim codes 000 and 111 (-0.117 to +0.117 %), as the design review's DR15 expects. The agreement bench was run once at tt_1v80_27c with both trim codes at 001 and at 110 in the third release (design note 7.6).
 
 The preamplifier contributes 0.29 to 0.36 mV rms of the comparator noise, above its 0.2 mV budget but inside the limit. The latch's estimate leaves out the reset devices' kT/C and the noise of regeneration, and the offset sweep leaves out the mismatch of the regenerative devices and any dynamic offset. The comparator's offset sigma of 8.45 mV over seeds 1 to 30 is above the architecture's estimate of about 5 mV and is not yet reconciled with a 300-seed run (design review T9, sixth release).
 
