@@ -208,7 +208,7 @@ The preamplifier is sized by `python3 -m weilo.acm`, which fits n and mobility o
 
 `signoff run signoff/weilo.toml` and `signoff run signoff/cdac_array.toml` both end in SIGNOFF PASS in the CI run of section 4, and `signoff/pending` is empty. The limitations below are known and are not rows of the specification.
 
-The bootstrapped switch departs from the plan in two places, neither of which has been through the plan's review. Its boot capacitor is charged by a PMOS whose gate is the switch's gate, not by an NMOS with a pumped gate, because a pump holds no charge through a reset that keeps the switch in hold (design note 1.8). Its gate pull-down runs through a 5 V native device (nfet_05v0_nvt), because a 1.8 V cascode takes 2.84 V across it as the switch opens (design note 1.11). That device needs the kit's thick-oxide layers when the switch is drawn.
+The bootstrapped switch departs from the plan in two places, which one reviewer read and simulated after the design was done (design review, section 7), not before as with the plan. Its boot capacitor is charged by a PMOS whose gate is the switch's gate, not by an NMOS with a pumped gate, because a pump holds no charge through a reset that keeps the switch in hold (design note 1.8). Its gate pull-down runs through a 5 V native device (nfet_05v0_nvt), because a 1.8 V cascode takes 2.84 V across it as the switch opens (design note 1.11). That device needs the kit's thick-oxide layers when the switch is drawn. The review's three findings are minor and handled: a 14 um switch for the first sample after a long reset, and a minimum source resistance of 1 kOhm and a minimum reset of 100 ns in the datasheet.
 
 The stress bench judges the last two of three conversions from reset, not the release of reset, at the input common mode of 1.10 V only and at the three corners of the limits, and it runs without mismatch. The skew corners sf and fs, the ends of a common-mode range and the reset sequence are the next release's (design review U1 to U4). The least margin of this release is 9.6 mV, the forward-bias peak of the switch's MPH at ss_1v71_0c.
 
