@@ -16,8 +16,7 @@
 .param lsb   = {2*vref/1024}
 .param vcm   = 1.10
 .param vd    = {(341-511.5)*lsb}
-* three whole conversions after the first
-.param tfrom = {e0+11*tclk}
+* three whole conversions after the first, and 10 ns of the next
 .param tto   = {e0+47*tclk}
 
 * ------------------------------------------------------------------------------

@@ -5,12 +5,11 @@ import os
 import sys
 from pathlib import Path
 
-from weilo.measure import mean_power, read_wrdata
+from weilo.measure import MeasureError, crossings, mean_power, read_wrdata
 
-TCLK = 1 / 2.4e6
-# three whole conversions after the first, as the deck runs them
-START = 3.5 * TCLK + 11 * TCLK
-STOP = 3.5 * TCLK + 47 * TCLK
+# three whole conversions after the first, from the second rise of samp to the
+# fifth, so the window follows the run and not a copy of the deck's timing
+CONVERSIONS = 3
 
 # source name, its voltage, its current (ngspice: positive into the source)
 SOURCES = [("supply", "v(vdd)", "i(vdd)"),
@@ -18,12 +17,21 @@ SOURCES = [("supply", "v(vdd)", "i(vdd)"),
            ("clk", "v(cks)", "i(vclk)")]
 
 
+def power_window(t, samp, vdd):
+    rises = crossings(t, samp, vdd / 2, rising=True)
+    if rises.size < CONVERSIONS + 2:
+        raise MeasureError(f"{rises.size} rises of samp, {CONVERSIONS + 2} needed")
+    return rises[1], rises[1 + CONVERSIONS]
+
+
 def power_figures(path):
-    names = ["time"] + [name for _, v, i in SOURCES for name in (v, i)]
+    names = ["time", "v(xadc.samp)"] + [name for _, v, i in SOURCES for name in (v, i)]
     columns = read_wrdata(path, names)
+    start, stop = power_window(columns["time"], columns["v(xadc.samp)"],
+                               float(columns["v(vdd)"].max()))
     figures = {}
     for label, voltage, current in SOURCES:
-        watts = mean_power(columns["time"], columns[voltage], -columns[current], START, STOP)
+        watts = mean_power(columns["time"], columns[voltage], -columns[current], start, stop)
         figures[f"{label}_uw"] = watts * 1e6
     figures["total_uw"] = sum(figures.values())
     return figures
