@@ -54,8 +54,8 @@ The blocks are listed in the table below.
        output fingers set by the bit's capacitance and its gate edges
        limited to about 0.1 V/ns, 16 a side (binary, termination, trims)
    * - gain_driver
-     - driver of one gain unit, off while samp is high and released about
-       4 ns after it falls, its output PMOS in a well on vdd, 2 a side
+     - driver of one gain unit, off while samp is high and released 7 to
+       10 ns after it falls, its output PMOS in a well on vdd, 2 a side
    * - preamp
      - nfet_01v8 pair in an isolated p-well, res_high_po loads, 30 fF on each
        output, cascoded tail
@@ -601,8 +601,9 @@ holds boost near vdd. The figures of the switch are given below.
      - ns
      - plain ngspice deck of the switch with 512 Cu
 
-The gain units start to drive about 4 ns after samp falls, once the switch
-is open. The oxide at the plate end of the switch holds the input's step
+The gain units start to drive 7 to 10 ns after samp falls, long after the
+switch is open (the drivers' delay node crosses half of vdd then, stress
+bench in the check at tt, ss and ff). The oxide at the plate end of the switch holds the input's step
 across the switch while the plate follows it, so its limit holds for a
 source resistance of 1 kOhm or more (section 4.1). Through 300 Ohm a 1.2 V
 step gave 1.98 V for 1 ns with a 10 um switch (design review, V2). The hold
@@ -634,7 +635,7 @@ power at tt_1v80_27c, schematic with the drawn array's extraction).
      - Power (uW)
      - How it was obtained
    * - Supply vdd, all blocks
-     - 38.19
+     - 38.17
      - power bench
    * - of which the preamplifier
      - 24.16
@@ -642,7 +643,7 @@ power at tt_1v80_27c, schematic with the drawn array's extraction).
        the check (13.42 uA, which the load resistors carry from vdd) times
        1.80 V
    * - of which the bias mirror, latch, switch and driver gates, and logic
-     - 14.03
+     - 14.01
      - supply power less the preamplifier's, not split further
    * - Reference vref, DAC charge
      - 10.59
@@ -651,7 +652,7 @@ power at tt_1v80_27c, schematic with the drawn array's extraction).
      - 0.026
      - power bench
    * - Total
-     - 48.80
+     - 48.79
      - power bench (specification's limit 150, stretch 80)
 
 The power bench runs at tt_1v80_27c alone, as the specification states power
@@ -930,9 +931,11 @@ capacitor group and all of Magic's coupling capacitors.
 --------------
 
 Every binding row of the specification and every own row is met at every
-corner and sample (sections 4.2, 4.3 and 7, and the README's results) but the
-rows in signoff/pending, so ``signoff run signoff/weilo.toml`` in the CI run
-of ``make check`` ends in SIGNOFF OPEN. The following limitations are known.
+corner and sample (sections 4.2, 4.3 and 7, and the README's results), and
+``signoff run signoff/weilo.toml`` in the CI run of ``make check`` ends in
+SIGNOFF PASS. signoff/pending lists only the comparator's drawn layout, the
+specification's later work, as not built. The following limitations are
+known.
 
 - The model takes the comparator as an offset and a Gaussian noise drawn at
   each trial. It leaves out the latch's kickback, the DAC's settling and the

@@ -452,7 +452,17 @@ plain ngspice were exploration decks outside the project.
    release). The NMOS gate capacitor on late holds little charge while late
    is low. Fix: a 2/2 um PMOS gate capacitor on late as well, which gives
    48.6 mV there, the least analog peak margin now being 32.3 mV of |VGS| on
-   a trim driver.
+   a trim driver. The capacitor also slows the delay: the gain units now
+   start to drive 7.0 to 10.3 ns after samp falls, against about 4 ns, still
+   far inside the 208 ns before the first decision, and dac_gain's residual
+   and step error did not move.
+
+2.19 The array's planted fault stopped applying
+   With the gain units sized again the placement table moved, and `signoff
+   run signoff/cdac_array.toml` ended in SIGNOFF FAIL: the fault patch's hunk
+   no longer matched (column -4, row 5 now holds a unit of b5). Fix: the
+   patch moves the b7 unit at column -8, row 5 to the b6 net, and the run
+   catches it again (array_dnl).
 
 3. Comparator and bias
 ----------------------

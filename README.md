@@ -32,7 +32,7 @@ The table below gives every figure of this release with the run that made it. `c
 | stress.switch_*_peak_margin_mv, own rows stress_switch_vgs_peak, _vgd_peak, _vds_peak, _vbs_peak | at least 0 mV | least of the four 25.0 / 9.6 / 41.9 (vbs / vbs / vds) | schematic, extracted array | check |
 | stress.*_devices_over, devices over any limit, held and peak | none | 0 / 0 / 0 | schematic, extracted array | check |
 | stress.code_high and code_low, the judged conversions | within 2 LSB of 1023 and 0 | 1022 / 1022 / 1023 and 0 at every corner (+511 LSB sits on the transition from 1022 to 1023) | schematic, extracted array | check |
-| power.total_uw, rows power and power_stretch | at most 150 uW (stretch 80) | 48.80 at tt (supply 38.19, reference 10.59, clock 0.03) | schematic, extracted array | check |
+| power.total_uw, rows power and power_stretch | at most 150 uW (stretch 80) | 48.79 at tt (supply 38.17, reference 10.59, clock 0.03) | schematic, extracted array | check |
 | startup.settle_us, row bias_startup | at most 10 us | 0.37 / 0.53 / 0.28 | schematic, comparator alone | check |
 | startup.tail_op_ua, band of the startup bench | 6.7 to 26.8 uA | 13.42 / 11.45 / 16.76 | schematic, comparator alone | check |
 | cmp_noise.noise_mv, row comparator_noise (estimate) | at most 0.5 mV rms | 0.330 / 0.302 / 0.371 | schematic, extracted array | check |
@@ -68,7 +68,7 @@ The stress bench judges 469 analog MOSFETs outside the sample switches and the 5
 
 The comparator's input-referred offset with mismatch has a sigma of 8.45 mV (3.6 LSB) over 30 fixed seeds at each of the three corners (check, row comparator_offset_spread). It is the DC offset of the preamplifier together with the latch's input pair referred through the preamplifier gain, from a DC sweep with the latch held in its integration phase. It shifts every code alike, and no limit of the specification bounds it. The same sweep without mismatch reads 0.000 mV.
 
-Rows that are not met or not built are listed in `signoff/pending`, which CI prints. In this release it is empty.
+Rows that are not met or not built are listed in `signoff/pending`, which CI prints. In this release every row is met, and it lists only the comparator's drawn layout, which is not built yet.
 
 ## 3. Ports
 
@@ -206,7 +206,7 @@ The preamplifier is sized by `python3 -m weilo.acm`, which fits n and mobility o
 
 ## 10. Open items
 
-`signoff run signoff/weilo.toml` and `signoff run signoff/cdac_array.toml` both end in SIGNOFF PASS in the CI run of section 4, and `signoff/pending` is empty. The limitations below are known and are not rows of the specification.
+`signoff run signoff/weilo.toml` and `signoff run signoff/cdac_array.toml` both end in SIGNOFF PASS in the CI run of section 4, and `signoff/pending` lists no row, only the comparator's drawn layout as not built (the next release). The limitations below are known and are not rows of the specification.
 
 The bootstrapped switch departs from the plan in two places, which one reviewer read and simulated after the design was done (design review, section 7), not before as with the plan. Its boot capacitor is charged by a PMOS whose gate is the switch's gate, not by an NMOS with a pumped gate, because a pump holds no charge through a reset that keeps the switch in hold (design note 1.8). Its gate pull-down runs through a 5 V native device (nfet_05v0_nvt), because a 1.8 V cascode takes 2.84 V across it as the switch opens (design note 1.11). That device needs the kit's thick-oxide layers when the switch is drawn. The review's three findings are minor and handled: a 14 um switch for the first sample after a long reset, and a minimum source resistance of 1 kOhm and a minimum reset of 100 ns in the datasheet.
 
