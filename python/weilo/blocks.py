@@ -166,8 +166,8 @@ def array_capacitances(run):
 # Sample switch and comparator input on the top plates
 # ------------------------------------------------------------------------------
 # The switches are held open, their boot capacitors charged, with the latch in
-# reset. Both top plates are ramped slowly
-# in antiphase about the common mode, as the search moves them, and the charge
+# reset. Both top plates are ramped slowly in antiphase about the common mode,
+# as the search moves them, and the charge
 # that each source delivers is integrated. The preamplifier's Miller charge is
 # then taken at its large-signal value, which saturates well inside the input
 # range, not at the small-signal value of an AC run.

@@ -15,13 +15,11 @@ from weilo.measure import MeasureError, crossings, sample_codes
 # Limits
 # ------------------------------------------------------------------------------
 HOLD_TIME = 1e-9
-HELD_LIMIT = {"vgs": 1.95, "vgd": 1.95, "vds": 1.95, "vbs_n": 0.3, "vbs_p": 0.1}
-
 # The 5 V native NMOS (nfet_05v0_nvt, kind n5) is held to its own operating
 # range in the same document: |VGS| and |VDS| 5.5 V, forward body bias 0.3 V.
 # The kit's inverters say nothing of its edges, so its peaks keep these too.
-THICK_LIMIT = {"vgs_n5": 5.5, "vgd_n5": 5.5, "vds_n5": 5.5, "vbs_n5": 0.3}
-HELD_LIMIT.update(THICK_LIMIT)
+HELD_LIMIT = {"vgs": 1.95, "vgd": 1.95, "vds": 1.95, "vbs_n": 0.3, "vbs_p": 0.1,
+              "vgs_n5": 5.5, "vgd_n5": 5.5, "vds_n5": 5.5, "vbs_n5": 0.3}
 
 # Peaks of five sky130_fd_sc_hd__inv_2 at fanout four on their own edges at ff
 # and 1.95 V, rounded down to the mV. Runs: signoff sim signoff/weilo.toml
