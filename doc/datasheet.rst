@@ -774,13 +774,21 @@ its extraction alone, is given in section 9.
 8. Trim
 -------
 
-Each side's 256 Cu and 128 Cu capacitors carry a bank of three binary trim
-capacitors of Cu/16, Cu/8 and Cu/4. Both sides share the pins trim_msb[2:0]
-and trim_msb1[2:0]. The logic gates each trim capacitor's driver with its own
-pin and its side's main bit, so an enabled trim capacitor switches with its
-main capacitor and a disabled one holds its bottom plate at vss. Code 3'b100
-gives each main capacitor exactly its binary weight, and each step of the code
-adds Cu/16, from -0.25 Cu at 3'b000 to +0.19 Cu at 3'b111.
+Each side's 256 Cu and 128 Cu capacitors carry a bank of three trim
+capacitors whose MIM is Cu/16, Cu/8 and Cu/4. Each piece also carries its
+wiring to the top plate, its met3 bottom plate under the top plate's met4
+strap. In a full unit that wiring is part of Cu, but in the small pieces it
+is a large share, so the bits weigh more than their MIM: 0.085, 0.146 and
+0.267 Cu with their wiring at tt_1v80_27c (design review, finding T7). The
+array bench prints them in the array's sign-off run as c_t8_0_ff to c_t8_2_ff
+and c_t7_0_ff to c_t7_2_ff, against lsb_ff. Both sides share the pins
+trim_msb[2:0] and trim_msb1[2:0]. The logic gates each trim capacitor's
+driver with its own pin and its side's main bit, so an enabled trim capacitor
+switches with its main capacitor and a disabled one holds its bottom plate at
+vss. The main capacitors are sized to their binary weight at code 3'b100,
+which enables the Cu/4 piece alone. From there the code reaches -0.267 Cu at
+3'b000 and +0.231 Cu at 3'b111 at tt, and the steps of the code are uneven:
+from 0.036 Cu (3'b011 to 3'b100) to 0.085 Cu, that is 0.07 to 0.17 LSB.
 
 The trim is set once in production from codes alone. A slow differential
 ramp is applied at the mid trim codes, with at least 16 conversions a code
@@ -791,8 +799,10 @@ opposite sign, because the weights below the 256 Cu capacitor include the
 128 Cu capacitor. The error at each transition is read from the cumulative
 histogram as the step between lines fitted to the 16 transition levels on
 either side, leaving out the two levels nearest the transition, which
-comparator noise smears. Each trim step moves a transition as the table
-below gives.
+comparator noise smears. The procedure assumes that each trim step moves a
+transition by 0.125 LSB, the step of a Cu/16 MIM on both sides, as the table
+below gives; it is the procedure's step, not what each step of the drawn
+banks does.
 
 .. list-table::
    :header-rows: 1
@@ -812,12 +822,12 @@ below gives.
      - +0.125 LSB
 
 The three errors are predicted at each of the 64 code pairs, and the pair
-with the smallest worst error is programmed. An error from -0.375 to
-+0.5 LSB at a transition can be corrected. Where a larger error needs a code
-beyond the range, the end code is used and the procedure reports it. In the
-model runs of section 7 the procedure chose trim_msb 4 to 5 and trim_msb1 3
-to 4 at tt, 5 to 7 and 5 to 6 at ss, and 2 to 3 and 1 to 2 at ff, and no
-seed needed a code beyond the range.
+with the smallest worst error is programmed. With the assumed step, an error
+from -0.375 to +0.5 LSB at a transition can be corrected. Where a larger
+error needs a code beyond the range, the end code is used and the procedure
+reports it. In the model runs of section 7 the procedure chose trim_msb 4 to
+5 and trim_msb1 3 to 4 at tt, 5 to 7 and 5 to 6 at ss, and 2 to 3 and 1 to 2
+at ff, and no seed needed a code beyond the range.
 
 9. Capacitor array
 ------------------
@@ -852,7 +862,9 @@ above, and a wire over the array would couple straight into it.
 .. image:: cdac_array.png
 
 The pieces of each capacitor are listed below, with their worth at tt from
-the kit model's area and perimeter terms.
+the kit model's area and perimeter terms. The worths are the MIM's alone and
+leave out each piece's wiring to the top plate (section 8 gives the trim
+bits with it).
 
 .. list-table::
    :header-rows: 1

@@ -393,7 +393,8 @@ own, and the runs that cover them are named in the last column.
      - minor
      - The trim takes the bank weights of the extracted array and averages
        the code-512 transition.
-     - open, sixth release
+     - open, sixth release; datasheet section 8 gives these weights at
+       tt_1v80_27c and states 0.125 LSB as the procedure's assumed step
    * - T8
      - The agreement row cannot see a 1 LSB gain error in the model, because
        the inputs sit at code centres.

@@ -14,8 +14,9 @@ TRANSITIONS   = (256, 512, 768)
 GUARD         = 2
 SPAN          = 16
 
-# One step adds Cu/16 to the capacitor on both sides, which is 2/16 LSB of
-# differential weight.
+# The procedure assumes that one step adds Cu/16, the smallest bit's MIM, to
+# the capacitor on both sides, which is 2/16 LSB of differential weight. The
+# drawn bits weigh more with their wiring (datasheet, section 8).
 STEP_LSB = 0.125
 
 # Per step of (trim_msb, trim_msb1). Code 512 sees C8 against the lower

@@ -118,7 +118,7 @@ The cell cdac_array holds the capacitors of one DAC side and nothing else, and i
 
 The picture is the built GDS as KLayout draws it with the kit's layer properties, made by `make plots` (`layout/render_png.py`).
 
-The 520 active pieces sit on a 23 x 23 grid of 7.5 um pitch inside one ring of dummy units, whose plates are both on vss. The pieces of each capacitor are listed in the table below, with their worth at tt from the kit model's area and perimeter terms.
+The 520 active pieces sit on a 23 x 23 grid of 7.5 um pitch inside one ring of dummy units, whose plates are both on vss. The pieces of each capacitor are listed in the table below, with their worth at tt from the kit model's area and perimeter terms. The worths are the MIM's alone and leave out each piece's wiring to the top plate (the datasheet, section 8, gives the trim bits with it).
 
 | net | pieces (capm side) | worth at tt |
 |---|---|---|
@@ -168,7 +168,7 @@ The model (`python/weilo/model.py`) converts a differential input with the logic
 
 The model bench prints the DNL of a ramp of 64 points a code before and after trim, and the SNDR and SFDR of a coherent 1 kHz sine at -1 dBFS (8192 samples, 41 cycles) after trim, with one seed driving all noise. The agreement bench (`python/weilo/agreement_bench.py`) runs dc8's deck on transistors and the model without mismatch and noise at the same corner, and prints the largest code difference over the eight inputs. It also runs dac_gain's deck and compares the model's residual gain error at trim code 100 with it, which checks the fixed capacitance and sampled charge that the model takes (own row model_gain_check). The agreement bench takes its trim codes from the run parameters trim_msb and trim_msb1 (`--at trim_msb=1 --at trim_msb1=1`), mid-scale when they are not set.
 
-The production trim (`python/weilo/trim.py`) sees only codes. A ramp is converted at the mid trim codes, and the error at each transition where the 256 Cu and 128 Cu capacitors switch (codes 255 to 256, 511 to 512 and 767 to 768) is read from the cumulative code histogram as the step between lines fitted on either side. One step of either trim moves a transition by 0.125 LSB (the 128 Cu trim moves code 512 the other way), so the procedure predicts the three errors at all 64 code pairs and picks the pair with the smallest worst error. A code beyond the range is replaced by the nearest end code, and the procedure says so.
+The production trim (`python/weilo/trim.py`) sees only codes. A ramp is converted at the mid trim codes, and the error at each transition where the 256 Cu and 128 Cu capacitors switch (codes 255 to 256, 511 to 512 and 767 to 768) is read from the cumulative code histogram as the step between lines fitted on either side. The procedure assumes that one step of either trim moves a transition by 0.125 LSB, the step of a Cu/16 MIM on both sides (the 128 Cu trim moves code 512 the other way). The drawn steps are uneven, because each trim piece also carries its wiring (the datasheet, section 8). The procedure predicts the three errors at all 64 code pairs and picks the pair with the smallest worst error. A code beyond the range is replaced by the nearest end code, and the procedure says so.
 
 The planted fault preamp_tail_slip narrows the preamplifier's tail device from 60 to 6 um. The model bench then reads a comparator noise of 0.86 mV and an SNDR of 56.8 dB at tt_1v80_27c without mismatch (56.807 dB in the faults check of the CI run of section 4; 0.91 mV and 56.5 dB in the third release, before the latch's gate capacitors and the finger-width binning), which fails the own row sndr_nominal (59 dB, the SNDR that quantisation and the specification's 0.5 mV noise limit allow). The fault reruns that one run rather than the 30 mismatch runs of the locked rows.
 
