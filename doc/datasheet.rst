@@ -778,17 +778,19 @@ Each side's 256 Cu and 128 Cu capacitors carry a bank of three trim
 capacitors whose MIM is Cu/16, Cu/8 and Cu/4. Each piece also carries its
 wiring to the top plate, its met3 bottom plate under the top plate's met4
 strap. In a full unit that wiring is part of Cu, but in the small pieces it
-is a large share, so the bits weigh more than their MIM: 0.085, 0.146 and
-0.267 Cu with their wiring at tt_1v80_27c (design review, finding T7). The
-array bench prints them in the array's sign-off run as c_t8_0_ff to c_t8_2_ff
-and c_t7_0_ff to c_t7_2_ff, against lsb_ff. Both sides share the pins
-trim_msb[2:0] and trim_msb1[2:0]. The logic gates each trim capacitor's
-driver with its own pin and its side's main bit, so an enabled trim capacitor
-switches with its main capacitor and a disabled one holds its bottom plate at
-vss. The main capacitors are sized to their binary weight at code 3'b100,
-which enables the Cu/4 piece alone. From there the code reaches -0.267 Cu at
-3'b000 and +0.231 Cu at 3'b111 at tt, and the steps of the code are uneven:
-from 0.036 Cu (3'b011 to 3'b100) to 0.085 Cu, that is 0.07 to 0.17 LSB.
+is a large share, so the bits weigh more than their MIM: with their wiring
+they are 0.085, 0.146 and 0.267 Cu at tt_1v80_27c, and 0.082 to 0.089, 0.141
+to 0.151 and 0.261 to 0.274 Cu from ff_1v89_70c to ss_1v71_0c, on both sides
+(c_t8_0_ff to c_t8_2_ff and c_t7_0_ff to c_t7_2_ff over lsb_ff, array bench,
+``signoff run signoff/cdac_array.toml`` in the CI run of commit 21e68b9).
+Both sides share the pins trim_msb[2:0] and trim_msb1[2:0]. The logic gates
+each trim capacitor's driver with its own pin and its side's main bit, so an
+enabled trim capacitor switches with its main capacitor and a disabled one
+holds its bottom plate at vss. The main capacitors are sized to their binary
+weight at code 3'b100, which enables the Cu/4 piece alone. From there the
+code reaches -0.267 Cu at 3'b000 and +0.231 Cu at 3'b111 at tt, and the steps
+of the code are uneven: from 0.036 Cu (3'b011 to 3'b100) to 0.085 Cu, that is
+0.07 to 0.17 LSB.
 
 The trim is set once in production from codes alone. A slow differential
 ramp is applied at the mid trim codes, with at least 16 conversions a code
