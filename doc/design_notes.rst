@@ -809,6 +809,18 @@ plain ngspice were exploration decks outside the project.
    ss_1v71_0c then reads 60.0 to 60.2 dB over its ten seeds, and cmp_noise
    without mismatch is unchanged (0.330 mV at tt_1v80_27c).
 
+5.12 The whole check on 2 cores of a slower machine
+   `.ci/run` on commit c6122b2 in a fresh clone with an empty HOME took
+   113.7 minutes under `taskset -c 0,1` on a machine of 8 Xeon cores at
+   2.0 GHz, otherwise idle, and 37.7 minutes on its 8 cores, against 48.7
+   and 15.7 minutes on the machine of README section 4. Both ended in
+   SIGNOFF PASS with the same figures. That is 6 minutes inside CI's 120,
+   not the aim of well under 60. Cause: that machine is about twice as slow
+   per run (dc8 17 to 19 minutes a corner on 2 cores, against 8 to 9), and
+   the agreement bench runs dc8's and dac_gain's decks again at each
+   corner, because a bench cannot read another bench's runs; the agreement
+   runs took about a third of the check's processor time. Fix: open.
+
 6. Crossing runs
 ----------------
 

@@ -108,7 +108,7 @@ The commands below cover normal use.
 
 The dc8 transient simulates the whole macro for 46.5 us on one thread: the 118 standard cells of the synthesised logic and 527 analog MOSFETs, 412 of them in the 36 DAC drivers and 58 in the two sample switches, with the drawn array's extraction on both sides. The dc8, power and stress decks, and the agreement bench's copy of dc8, set `option klu` and `option bypass=1` in their control blocks. They are not [spice] options, because every bench shares those and KLU breaks .noise. On the whole dc8 at ss_1v71_0c and ff_1v89_70c the two options left every code equal and moved the residues at the decision instants by at most 0.0013 LSB in the fourth release, and one driver a bit with them made the transient about three times faster (design note 5.7). A top-level transient holds about 1.3 GB.
 
-In the CI run of section 4 on 8 cores, dc8 took 10.1, 9.9 and 9.5 minutes at tt, ss and ff, power 4.7 minutes, the agreement runs 10.1 to 10.6 minutes each after their model and dac_gain runs, and stress 2.9 to 3.1 minutes a corner, side by side with the other runs. On 2 cores the transients run two at a time: dc8 took 8.0 to 8.9 minutes a corner, the agreement runs 8.6 to 9.2 minutes and stress 2.7 to 2.9 minutes a corner, and the whole check 48.7 minutes, well inside CI's 120 minutes. A machine half as fast would take about 97 minutes. The dc8, power and agreement benches keep their time limit of 60 minutes, and stress has 15.
+In the CI run of section 4 on 8 cores, dc8 took 10.1, 9.9 and 9.5 minutes at tt, ss and ff, power 4.7 minutes, the agreement runs 10.1 to 10.6 minutes each after their model and dac_gain runs, and stress 2.9 to 3.1 minutes a corner, side by side with the other runs. On 2 cores the transients run two at a time: dc8 took 8.0 to 8.9 minutes a corner, the agreement runs 8.6 to 9.2 minutes and stress 2.7 to 2.9 minutes a corner, and the whole check 48.7 minutes, well inside CI's 120 minutes. On a machine about twice as slow, the check on commit c6122b2 took 37.7 minutes on 8 cores and 113.7 minutes on 2, which misses the aim of well under 60 (design note 5.12, open). The dc8, power and agreement benches keep their time limit of 60 minutes, and stress has 15.
 
 ## 6. Drawn capacitor array
 
